@@ -1,0 +1,44 @@
+* cg_att: the current-mode attenuator, ia = i (R1 - R2)/(R1 + R2) = i (1 - x)/(1 + x).
+* From each of ip/in: R2 (one Ru) to its own virtual ground, R1 (four triode
+* unit cells on vg, wells on vt) to the opposite one. cg_ota2 holds the
+* virtual grounds vgp/vgn at vt (DM loop through its sinks, CMFB to vt); the
+* copies (same size as the sinks, gates on gp/gn, drains at the TIA summing
+* nodes, which sit at vt too) hand the sink currents on to cg_out.
+* Gm (R1 + R2) >> 1 is the law's condition (architecture: error budgets).
+* The OTA's own CMFB steers current and has a few tens of mV of systematic
+* offset (docs/notes/ota2-cm-offset.md); an outer loop (cg_cmamp, whose error
+* pair is balanced by symmetry) senses vgp/vgn against vt and sets the OTA's CM
+* reference vr, so the virtual grounds sit at vt to within the CM amplifier's
+* offset. ib: 5 uA for cg_ota2, ib2: 5 uA for the CM amplifier (from cg_bias).
+.subckt cg_att vdd vss ip in iop ion vg vt ib ib2
+* R2: one Ru each (4u x 20u rppd, about 1.3 kOhm)
+XR2p ip vgp vss rppd w=4u l=20u
+XR2n in vgn vss rppd w=4u l=20u
+* R1: 4 triode units each (18u/3u, 2 fingers: W/L 24 in all, 216 um2 for matching);
+* x = 0.88 is reached at vg near 0.15 V at ss_cold with res bcs (docs/notes/headroom.md)
+XR1p1 ip vg vgn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XR1p2 ip vg vgn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XR1p3 ip vg vgn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XR1p4 ip vg vgn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XR1n1 in vg vgp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XR1n2 in vg vgp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XR1n3 in vg vgp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XR1n4 in vg vgp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+* virtual grounds: outp = vgp fed back to inn, outn = vgn fed back to inp
+Xota vdd vss vgn vgp vgp vgn gp gn vr ib cg_ota2
+* outer CM loop: vgp/vgn average above vt -> cmo up -> more current in Mls -> vr down
+Xcma vdd vss vgp vgn vt cmo ib2 cg_cmamp
+* level shift 4.5 uA x 44 kOhm (rppd 1u x 170u) = 0.19 V: vr near vt; 1u/4u keeps gm near
+* 25 uS, so the shift's gain is about 1
+XMls vr cmo vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRls vdd vr vss rppd w=1u l=170u
+* dominant pole of the outer loop: 10 pF (82u x 82u cap_cmim) puts its crossover near 1 MHz,
+* below the OTA's own CM loop
+XCcm cmo vss cap_cmim w=82u l=82u
+* copies: the sinks' size (4u/2u), drains at the TIA summing nodes (Vds matched at vt)
+XMcp iop gp vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMcn ion gn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* wire estimates inside the core (about 50 um each)
+Cw_vgp vgp vss 5f
+Cw_vgn vgn vss 5f
+.ends cg_att

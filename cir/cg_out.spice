@@ -1,0 +1,72 @@
+* cg_out: 1/x transimpedance stage and the Go driver.
+* TIA: cg_ota2 at the cell level, RF = 7 triode units (kF = RF/R1 = 4/7) from
+* each summing node to the opposite-sign TIA output; its CMFB holds the TIA
+* outputs at vt and a cg_cmamp loop holds the summing nodes at vt by trimming
+* the cancel current, so no DC flows in any RF cell (rule 2, D7, and the
+* second review's case 2). The attenuator copies sink (Isink + ia) from the
+* summing nodes; rppd strips from vdd supply slightly more, and NMOS trim sinks
+* take the rest. Driver: cg_ota2 with Rin = 6 Ru and Rfb = 42 Ru, Go = 7 (D1:
+* the RF cells see a seventh of the output swing), CMFB to vcm, 1 pF per side
+* in the bench. A = 2 Go (RF/RS)(1 - x)/(1 + x) = 2.67 (1/x)(1 - x)/(1 + x).
+* The TIA OTA's CM reference vr is set by an outer loop (cg_cmamp on tp/tn
+* against vt), as in cg_att, so the TIA outputs sit at vt to within the CM
+* amplifier's offset. ib1: TIA OTA, ib2: summing-node CM amplifier, ib3:
+* driver, ib4: TIA output CM amplifier; 5 uA each from cg_bias.
+.subckt cg_out vdd vss iop ion outp outn vg vt vcm ib1 ib2 ib3 ib4
+* cancel: one 4u x 100u rppd strip (5 Ru, 6.5 kOhm): about 29 uA at vdd - vt = 0.19 V,
+* some 40 % above the copies' 20 uA, so that the trim sinks always conduct
+XRcap vdd iop vss rppd w=4u l=100u
+XRcan vdd ion vss rppd w=4u l=100u
+* trim sinks about 8 uA, 4u/4u: low gm (low noise), gates from the CM loop
+XMtp iop cmg vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtn ion cmg vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* summing-node CM loop: cmg rises when the iop/ion average rises above vt
+Xcm vdd vss iop ion vt cmg ib2 cg_cmamp
+* TIA: iop drives inn, so tn (outn) falls as iop rises; RF from iop to tn, ion to tp
+Xtia vdd vss ion iop tp tn gtp gtn vr ib1 cg_ota2
+* TIA output CM loop (case 2 of the second review): tp/tn average above vt -> vr down
+Xcmt vdd vss tp tn vt cmo ib4 cg_cmamp
+* level shift and dominant pole as in cg_att: 4.5 uA x 44 kOhm, 10 pF
+XMls vr cmo vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRls vdd vr vss rppd w=1u l=170u
+XCcm cmo vss cap_cmim w=82u l=82u
+XRFp1 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFp2 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFp3 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFp4 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFp5 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFp6 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFp7 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFn1 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFn2 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFn3 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFn4 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFn5 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFn6 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFn7 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+* driver: Rin one 4u x 120u strip, Rfb seven of the same in series (Go = 7, a ratio of like strips)
+XRinp tn dp vss rppd w=4u l=120u
+XRinn tp dn vss rppd w=4u l=120u
+XRfbp1 dp fbp1 vss rppd w=4u l=120u
+XRfbp2 fbp1 fbp2 vss rppd w=4u l=120u
+XRfbp3 fbp2 fbp3 vss rppd w=4u l=120u
+XRfbp4 fbp3 fbp4 vss rppd w=4u l=120u
+XRfbp5 fbp4 fbp5 vss rppd w=4u l=120u
+XRfbp6 fbp5 fbp6 vss rppd w=4u l=120u
+XRfbp7 fbp6 outn vss rppd w=4u l=120u
+XRfbn1 dn fbn1 vss rppd w=4u l=120u
+XRfbn2 fbn1 fbn2 vss rppd w=4u l=120u
+XRfbn3 fbn2 fbn3 vss rppd w=4u l=120u
+XRfbn4 fbn3 fbn4 vss rppd w=4u l=120u
+XRfbn5 fbn4 fbn5 vss rppd w=4u l=120u
+XRfbn6 fbn5 fbn6 vss rppd w=4u l=120u
+XRfbn7 fbn6 outp vss rppd w=4u l=120u
+* driver OTA: dp drives inn (outn falls as dp rises; Rfb from outn back to dp).
+* Feedback factor 1/8, so Cc is 0.25 pF (cw = 13u): GBW near 30 MHz over 8.
+Xdrv vdd vss dn dp outp outn gdp gdn vcm ib3 cg_ota2 cw=13u rzl=6u
+* wire estimates: summing nodes and TIA outputs about 100 um each
+Cw_iop iop vss 10f
+Cw_ion ion vss 10f
+Cw_tp tp vss 10f
+Cw_tn tn vss 10f
+.ends cg_out
