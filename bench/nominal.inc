@@ -13,5 +13,6 @@ Vvref vref_s 0 {vref_v}
 Rvref vref_s vref 10k
 Vvcm vcm_s 0 {vcm_v}
 Rvcm vcm_s vcm 1k
-Vvc vc_s 0 {vc_v}
+* the pwl form lets a bench reshape vc in time (func: alter @vvc[pwl])
+Vvc vc_s 0 dc {vc_v} pwl(0 {vc_v} 1 {vc_v})
 Rvc vc_s vc 1k

@@ -1,5 +1,5 @@
 * cg_att: the current-mode attenuator, ia = i (R1 - R2)/(R1 + R2) = i (1 - x)/(1 + x).
-* From each of ip/in: R2 (one Ru) to its own virtual ground, R1 (four triode
+* From each of ip/in: R2 (one Ru) to its own virtual ground, R1 (five triode
 * unit cells on vg, wells on vt) to the opposite one. cg_ota2 holds the
 * virtual grounds vgp/vgn at vt (DM loop through its sinks, CMFB to vt); the
 * copies (same size as the sinks, gates on gp/gn, drains at the TIA summing
@@ -14,20 +14,28 @@
 * R2: one Ru each (4u x 20u rppd, about 1.3 kOhm)
 XR2p ip vgp vss rppd w=4u l=20u
 XR2n in vgn vss rppd w=4u l=20u
-* R1: 4 triode units each (18u/3u, 2 fingers: W/L 24 in all, 216 um2 for matching);
-* x = 0.88 is reached at vg near 0.15 V at ss_cold with res bcs (docs/notes/headroom.md)
+* R1: 5 triode units each (18u/3u, 2 fingers: W/L 30 in all, 270 um2 for matching);
+* with vt = vdd - 0.25 V, x = 0.88 is reached with vg above 0.10 V at ss_hot with res bcs,
+* the worst crossing (docs/notes/headroom.md)
 XR1p1 ip vg vgn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XR1p2 ip vg vgn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XR1p3 ip vg vgn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XR1p4 ip vg vgn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XR1p5 ip vg vgn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XR1n1 in vg vgp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XR1n2 in vg vgp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XR1n3 in vg vgp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XR1n4 in vg vgp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XR1n5 in vg vgp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 * virtual grounds: outp = vgp fed back to inn, outn = vgn fed back to inp
-Xota vdd vss vgn vgp vgp vgn gp gn vr ib cg_ota2
+* loop probes (0 V, wires except in the stb benches): feedback to the OTA inputs
+Vlpa vgp vgpf dc 0
+Vlpb vgn vgnf dc 0
+Xota vdd vss vgnf vgpf vgp vgn gp gn vr ib cg_ota2
 * outer CM loop: vgp/vgn average above vt -> cmo up -> more current in Mls -> vr down
-Xcma vdd vss vgp vgn vt cmo ib2 cg_cmamp
+Vlpo1 vgp vgpc dc 0
+Vlpo2 vgn vgnc dc 0
+Xcma vdd vss vgpc vgnc vt cmo ib2 cg_cmamp
 * level shift 4.5 uA x 44 kOhm (rppd 1u x 170u) = 0.19 V: vr near vt; 1u/4u keeps gm near
 * 25 uS, so the shift's gain is about 1
 XMls vr cmo vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u

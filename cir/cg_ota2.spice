@@ -4,13 +4,12 @@
 * NMOS gate level (input CM vt = vdd - 0.2 V cannot host an NMOS pair with a
 * plain PMOS load at 1.08 V, see docs/notes/headroom.md).
 * Second stage: NMOS sinks (gates gp/gn, exposed so that cg_att can copy the
-* sink currents) with rppd loads from vdd; Miller Cc + Rz from each output to
-* its gate. CMFB: outputs averaged by two rhigh strips, compared with vcmref,
+* sink currents) with rppd loads from vdd; Cc from each output to its fold node.
+* CMFB: outputs averaged by two rhigh strips, compared with vcmref,
 * drawing from the folding nodes.
 * Sign: outp follows inp (non-inverting on the same side).
-* Parameters cw (Miller cap side) and rzl (nulling resistor length) set the
-* compensation per use. ib: 5 uA sourced in by cg_bias. Current at tt: about 105 uA.
-.subckt cg_ota2 vdd vss inp inn outp outn gp gn vcmref ib cw=27u rzl=12u
+* Parameter cw (side of the compensation cap) sets the compensation per use. ib: 5 uA sourced in by cg_bias. Current at tt: about 105 uA.
+.subckt cg_ota2 vdd vss inp inn outp outn gp gn vcmref ib cw=22u
 * bias: ib diode; 5 uA unit, L = 2u for mirror accuracy
 XMb0 ib ib vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * tail 20 uA (m=4 of the ib diode's unit; bias mirrors share one draw): the pair runs 10 uA a side
@@ -52,17 +51,19 @@ XMsp outp gp vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMsn outn gn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRlp vdd outp vss rppd w=1u l=36u
 XRln vdd outn vss rppd w=1u l=36u
-* Miller: Cc = cw x cw of cap_cmim; the default 27u (1.09 pF) gives GBW near 8 MHz
-* into 1.5 pF with 64 deg in unity feedback; a driver with feedback factor 1/8
-* takes a smaller Cc (its instance says why). Rz = rzl of 1u rppd (12u: 3.3 kOhm,
-* about 1/gm of the sink).
-XCcp outp zp cap_cmim w={cw} l={cw}
-XRzp zp gp vss rppd w=1u l={rzl}
-XCcn outn zn cap_cmim w={cw} l={cw}
-XRzn zn gn vss rppd w=1u l={rzl}
+* compensation: Cc from each output to its own side's fold node f1/f2 (indirect,
+* through the cascode, whose source is a low-impedance node): no RHP zero and a
+* higher second pole than plain Miller (plain Miller with Rz gave 6.6 MHz at
+* 64 deg into 1.5 pF; this gives about 27 MHz at 64 deg with the same load,
+* docs/notes/ota2-bandwidth.md). Cc = cw x cw of cap_cmim; default 22u (0.73 pF).
+XCcp outp f1 cap_cmim w={cw} l={cw}
+XCcn outn f2 cap_cmim w={cw} l={cw}
 * CMFB: output average through 2 x 100 kOhm rhigh (a 0.14 uA load per 28 mV of DM swing)
-XRcp outp cms vss rhigh w=1u l=74u
-XRcn outn cms vss rhigh w=1u l=74u
+* loop probes (0 V, wires except in the stb benches, which put their AC there)
+Vlpcm1 outp outpc dc 0
+Vlpcm2 outn outnc dc 0
+XRcp outpc cms vss rhigh w=1u l=74u
+XRcn outnc cms vss rhigh w=1u l=74u
 * CMFB pair, tail 20 uA (m=4): the vcmref side is split in two halves that draw
 * 5 uA each from the folding nodes f1/f2 (near vdd - 0.15 V, so the pair keeps
 * 0.4 V of Vds); the sensing side returns to vdd. Output CM high -> less drawn

@@ -1,5 +1,5 @@
 * cg_out: 1/x transimpedance stage and the Go driver.
-* TIA: cg_ota2 at the cell level, RF = 7 triode units (kF = RF/R1 = 4/7) from
+* TIA: cg_ota2 at the cell level, RF = 9 triode units (kF = RF/R1 = 5/9) from
 * each summing node to the opposite-sign TIA output; its CMFB holds the TIA
 * outputs at vt and a cg_cmamp loop holds the summing nodes at vt by trimming
 * the cancel current, so no DC flows in any RF cell (rule 2, D7, and the
@@ -7,7 +7,7 @@
 * summing nodes; rppd strips from vdd supply slightly more, and NMOS trim sinks
 * take the rest. Driver: cg_ota2 with Rin = 6 Ru and Rfb = 42 Ru, Go = 7 (D1:
 * the RF cells see a seventh of the output swing), CMFB to vcm, 1 pF per side
-* in the bench. A = 2 Go (RF/RS)(1 - x)/(1 + x) = 2.67 (1/x)(1 - x)/(1 + x).
+* in the bench. A = 2 Go (RF/RS)(1 - x)/(1 + x) = 2 x 7 x (5/9)/3 (1/x)(1 - x)/(1 + x) = 2.59 (1/x)(1 - x)/(1 + x).
 * The TIA OTA's CM reference vr is set by an outer loop (cg_cmamp on tp/tn
 * against vt), as in cg_att, so the TIA outputs sit at vt to within the CM
 * amplifier's offset. ib1: TIA OTA, ib2: summing-node CM amplifier, ib3:
@@ -21,11 +21,18 @@ XRcan vdd ion vss rppd w=4u l=100u
 XMtp iop cmg vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMtn ion cmg vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * summing-node CM loop: cmg rises when the iop/ion average rises above vt
-Xcm vdd vss iop ion vt cmg ib2 cg_cmamp
+* loop probes (0 V, wires except in stb_out)
+Vlps1 iop iopc dc 0
+Vlps2 ion ionc dc 0
+Xcm vdd vss iopc ionc vt cmg ib2 cg_cmamp
 * TIA: iop drives inn, so tn (outn) falls as iop rises; RF from iop to tn, ion to tp
-Xtia vdd vss ion iop tp tn gtp gtn vr ib1 cg_ota2
+Vlpt1 iop iopf dc 0
+Vlpt2 ion ionf dc 0
+Xtia vdd vss ionf iopf tp tn gtp gtn vr ib1 cg_ota2
 * TIA output CM loop (case 2 of the second review): tp/tn average above vt -> vr down
-Xcmt vdd vss tp tn vt cmo ib4 cg_cmamp
+Vlpo1 tp tpc dc 0
+Vlpo2 tn tnc dc 0
+Xcmt vdd vss tpc tnc vt cmo ib4 cg_cmamp
 * level shift and dominant pole as in cg_att: 4.5 uA x 44 kOhm, 10 pF
 XMls vr cmo vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRls vdd vr vss rppd w=1u l=170u
@@ -37,6 +44,8 @@ XRFp4 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFp5 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFp6 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFp7 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFp8 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFp9 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFn1 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFn2 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFn3 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
@@ -44,6 +53,8 @@ XRFn4 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFn5 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFn6 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFn7 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFn8 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFn9 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 * driver: Rin one 4u x 120u strip, Rfb seven of the same in series (Go = 7, a ratio of like strips)
 XRinp tn dp vss rppd w=4u l=120u
 XRinn tp dn vss rppd w=4u l=120u
@@ -63,7 +74,9 @@ XRfbn6 fbn5 fbn6 vss rppd w=4u l=120u
 XRfbn7 fbn6 outp vss rppd w=4u l=120u
 * driver OTA: dp drives inn (outn falls as dp rises; Rfb from outn back to dp).
 * Feedback factor 1/8, so Cc is 0.25 pF (cw = 13u): GBW near 30 MHz over 8.
-Xdrv vdd vss dn dp outp outn gdp gdn vcm ib3 cg_ota2 cw=13u rzl=6u
+Vlpd1 dp dpf dc 0
+Vlpd2 dn dnf dc 0
+Xdrv vdd vss dnf dpf outp outn gdp gdn vcm ib3 cg_ota2 cw=13u rzl=6u
 * wire estimates: summing nodes and TIA outputs about 100 um each
 Cw_iop iop vss 10f
 Cw_ion ion vss 10f

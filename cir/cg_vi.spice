@@ -32,7 +32,10 @@ XMtp ip pd sp vdd sg13_lv_pmos w=10u l=1u m=20 as=3.4p ad=3.4p ps=20.68u pd=20.6
 XRdn vdd sn vss rppd w=20u l=52u
 XMtn in pd sn vdd sg13_lv_pmos w=10u l=1u m=20 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * ip/in CM loop: cmg rises when the ip/in average rises above vt
-Xcm vdd vss ip in vt cmg ibc cg_cmamp
+* loop probes at the CM amplifier's inputs (0 V, wires except in stb_att)
+Vlpc1 ip ipc dc 0
+Vlpc2 in inc dc 0
+Xcm vdd vss ipc inc vt cmg ibc cg_cmamp
 * 5 uA for the CM amplifier, from the PMOS diode
 XRpc vdd sc vss rppd w=1u l=52u
 XMpc ibc pd sc vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u

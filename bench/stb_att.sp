@@ -1,0 +1,70 @@
+cusp-gain stb_att: loop gain and phase margin of every loop of the attenuator and its input
+* Loops: att_dm (cg_ota2 holding the virtual grounds, differential), att_cmfb
+* (the OTA's own CMFB), att_cm (the outer CM loop to vt), vi_cm (cg_vi's ip/in
+* CM loop, case 3 of the second review). The whole circuit, at the gsel given.
+* Each loop is opened at 0 V probe sources in series with a high-impedance
+* input (a MOS gate or a 100 kOhm CM-sense strip) fed from a low-impedance
+* node, so the voltage injection alone gives the loop gain T = -v(return)/
+* v(forward); DM loops are driven in antiphase on both probes, CM loops in
+* phase. The loop gains go to stb.raw, one plot a loop, and meas/stb.py prints
+* pm_deg once per loop.
+.include nominal.inc
+* this bench runs at the gsel its row gives: {gsel}
+.param gsel_here={gsel}
+.include top.inc
+.include dut.inc
+Vdd vdd 0 {vdd}
+Vsig inps inns dc 0
+.control
+set num_threads=1
+set appendwrite
+* loop att_dm
+alter @v.xdut.xcore.xatt.vlpa[acmag] = 1
+alter @v.xdut.xcore.xatt.vlpa[acphase] = 0
+alter @v.xdut.xcore.xatt.vlpb[acmag] = 1
+alter @v.xdut.xcore.xatt.vlpb[acphase] = 180
+ac dec 20 1k 1g
+let t_att_dm = -((1)*v(xdut.xcore.xatt.vgp) + (-1)*v(xdut.xcore.xatt.vgn))/((1)*v(xdut.xcore.xatt.vgpf) + (-1)*v(xdut.xcore.xatt.vgnf))
+write stb.raw t_att_dm
+alter @v.xdut.xcore.xatt.vlpa[acmag] = 0
+alter @v.xdut.xcore.xatt.vlpa[acphase] = 0
+alter @v.xdut.xcore.xatt.vlpb[acmag] = 0
+alter @v.xdut.xcore.xatt.vlpb[acphase] = 0
+* loop att_cmfb
+alter @v.xdut.xcore.xatt.xota.vlpcm1[acmag] = 1
+alter @v.xdut.xcore.xatt.xota.vlpcm1[acphase] = 0
+alter @v.xdut.xcore.xatt.xota.vlpcm2[acmag] = 1
+alter @v.xdut.xcore.xatt.xota.vlpcm2[acphase] = 0
+ac dec 20 1k 1g
+let t_att_cmfb = -((1)*v(xdut.xcore.xatt.vgp) + (1)*v(xdut.xcore.xatt.vgn))/((1)*v(xdut.xcore.xatt.xota.outpc) + (1)*v(xdut.xcore.xatt.xota.outnc))
+write stb.raw t_att_cmfb
+alter @v.xdut.xcore.xatt.xota.vlpcm1[acmag] = 0
+alter @v.xdut.xcore.xatt.xota.vlpcm1[acphase] = 0
+alter @v.xdut.xcore.xatt.xota.vlpcm2[acmag] = 0
+alter @v.xdut.xcore.xatt.xota.vlpcm2[acphase] = 0
+* loop att_cm
+alter @v.xdut.xcore.xatt.vlpo1[acmag] = 1
+alter @v.xdut.xcore.xatt.vlpo1[acphase] = 0
+alter @v.xdut.xcore.xatt.vlpo2[acmag] = 1
+alter @v.xdut.xcore.xatt.vlpo2[acphase] = 0
+ac dec 20 1k 1g
+let t_att_cm = -((1)*v(xdut.xcore.xatt.vgp) + (1)*v(xdut.xcore.xatt.vgn))/((1)*v(xdut.xcore.xatt.vgpc) + (1)*v(xdut.xcore.xatt.vgnc))
+write stb.raw t_att_cm
+alter @v.xdut.xcore.xatt.vlpo1[acmag] = 0
+alter @v.xdut.xcore.xatt.vlpo1[acphase] = 0
+alter @v.xdut.xcore.xatt.vlpo2[acmag] = 0
+alter @v.xdut.xcore.xatt.vlpo2[acphase] = 0
+* loop vi_cm
+alter @v.xdut.xvi.vlpc1[acmag] = 1
+alter @v.xdut.xvi.vlpc1[acphase] = 0
+alter @v.xdut.xvi.vlpc2[acmag] = 1
+alter @v.xdut.xvi.vlpc2[acphase] = 0
+ac dec 20 1k 1g
+let t_vi_cm = -((1)*v(xdut.ip) + (1)*v(xdut.in))/((1)*v(xdut.xvi.ipc) + (1)*v(xdut.xvi.inc))
+write stb.raw t_vi_cm
+alter @v.xdut.xvi.vlpc1[acmag] = 0
+alter @v.xdut.xvi.vlpc1[acphase] = 0
+alter @v.xdut.xvi.vlpc2[acmag] = 0
+alter @v.xdut.xvi.vlpc2[acphase] = 0
+.endc
+.end

@@ -1,0 +1,122 @@
+* cg_bias: bias reference of cusp-gain (IHP SG13G2, sg13_lv devices, 1.08-1.32 V, -40..85 C)
+*
+* Eight PMOS cascode mirror outputs ib1..ib8, each sourcing 5 uA at tt into a block's own
+* diode-connected NMOS (pin at 0.35-0.75 V).
+*
+* How the current is made:
+*  - core: beta multiplier (constant-gm) on an rppd resistor, K = 4, weak/moderate
+*    inversion, about 1.75 uA a branch at tt. Its current is PTAT-like; alone it moved
+*    -39 % / +52 % over the corners (docs/notes/bias-ptat-spread.md), so it is used here
+*    to bias the second loop and gives only a small PTAT share of the output.
+*  - CTAT loop: M7 (biased by a copy of the core current) and the follower M8 hold
+*    Vgs(M7) across the rppd resistor RC; I_c = Vgs7 / RC (about 4.3 uA at tt).
+*  - sum: the CTAT current and a PTAT copy (about 0.68 uA at tt, 14 %) are sunk from the
+*    reference diode of the output mirror (node vbp); the share is chosen so that
+*    temperature and the paired process/resistor corners balance.
+*  - start-up: a weak pull-up (MS1a-c, gates on vgn) against MS2 senses the core; while
+*    vgn is low, MSK joins vpb to vgn and starts the core. Running, MSK sits at
+*    Vgs = -vgn (off) and the sense path draws 17-72 nA.
+* Figures in comments: schematic, ngspice op at tt (1.2 V, 27 C) unless named, from the
+* scratch op bench (8 diode loads sg13_lv_nmos 2u/1u) and bench/startup.sp.
+* Wells: every PMOS bulk at vdd (one n-well), every NMOS bulk at vss.
+.subckt cg_bias vdd vss ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8
+
+* ---- core: beta multiplier --------------------------------------------------
+* MN1 : unit 4u/4u (16 um2, sigma Vth about 1 mV) at 1.75 uA; diode, sets vgn = 0.29 V
+XMN1 vgn vgn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* MN2a-d : K = 4 units, separate instances (independent mismatch, common-centroid with MN1)
+XMN2a vpb vgn ns vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN2b vpb vgn ns vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN2c vpb vgn ns vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN2d vpb vgn ns vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* R1 : rppd 160 squares (about 41.6 kOhm typ): dVgs of about 73 mV sets 1.75 uA a branch
+XR1 ns vss vss rppd w=1u l=160u
+* MP1, MP2 : 4u/4u, long L so that the unequal Vsd of the two branches (vdd - vgn against
+* Vsg) moves the ratio little (supply sensitivity about 1.4 % per 100 mV at the output)
+XMP1 vgn vpb vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP2 vpb vpb vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* CP : 1 pF cap_cmim vdd to vpb: holds the core PMOS Vsg against supply ripple (output
+* ripple at 1 MHz 24 -> 17 %/V at tt); it also holds the core off on a ramp, which is
+* what the start-up below is for (without MSK the core stays off at ss_cold)
+XCP vdd vpb cap_cmim w=26u l=26u
+
+* ---- start-up -----------------------------------------------------------------
+* MS1a-c : three 0.15u/20u PMOS in series (L = 60 um): weak pull-up of s; gates on vgn so
+* they conduct fully while the core is off and less once vgn is up: 17-72 nA running
+XMS1a s1 vgn vdd vdd sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMS1b s2 vgn s1 vdd sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMS1c s vgn s2 vdd sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* MS2 : 4u/0.5u, strong against the pull-up: s < 1 mV once vgn is at its running level
+* (a switch, not a mirror: short L is fine)
+XMS2 s vgn vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* MSK : 1u/1u kick from vpb into vgn; running it sits at Vgs = -vgn (leakage below 10 pA)
+XMSK vpb s vgn vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- CTAT loop: I_c = Vgs(M7) / RC ---------------------------------------------
+* MPB : copy of MP1 (1.75 uA) biasing M7
+XMPB nb vpb vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* M7 : 4u/2u at 1.75 uA: Vgs = 0.26 V tt (0.32 ss_cold, 0.21 ff_hot); the CTAT voltage
+XM7 nb na vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* M8 : 10u/1u follower, wide for a low Vgs so nb stays below vdd - Vdsat(MPB) at ss_cold
+* (nb 0.68 V at 1.08 V); drain on the sum node vbp
+XM8 vbp nb na vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* RC : rppd 233 squares (about 60.6 kOhm typ): I_c = 0.259 V / 60.6 k = 4.3 uA at tt
+XRC na vss vss rppd w=1u l=233u
+
+* ---- PTAT share into the sum node ------------------------------------------------
+* MNP : 1.6u/4u copy of MN1 (0.4 x): 0.68 uA at tt, 14 % of the output; this share
+* balances the CTAT current's corners (more PTAT raises ff_hot and lowers ss_cold)
+XMNP vbp vgn vss vss sg13_lv_nmos w=1.6u l=4u as=0.54p ad=0.54p ps=4.28u pd=4.28u
+
+* ---- cascode bias ----------------------------------------------------------------
+* MNC : copy of MN1 (1.75 uA) into the cascode bias diode
+XMNC vpc vgn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* MPCB : 2u/5u diode: vpc puts the mirror devices at Vsd 0.11 V (ss_cold) to 0.29 V
+* (ff_hot), leaving the cascodes saturated up to a 0.75 V pin at 1.08 V
+* (ss_cold output moves 0.8 % from 0.35 to 0.75 V)
+XMPCB vpc vpc vdd vdd sg13_lv_pmos w=2u l=5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---- output mirror: reference and 8 outputs, low-voltage cascode ------------------
+* MPR : reference, same as each output (1:1, 5 uA): 10u/2u, Vsg 0.49 V tt,
+* 20 um2 -> sigma(Vth) 0.5 mV, about 0.5 % sigma per output current
+XMPR xr vbp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* MPRC : reference cascode 10u/1u; its drain is the sum node and the mirror gate
+XMPRC vbp vpc xr vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* CF : 1 pF cap_cmim vdd to vbp: the mirror gate follows the supply, so output ripple
+* from the supply stays near the low-frequency value to about 1 MHz (see psrr figures)
+XCF vdd vbp cap_cmim w=26u l=26u
+* MO1-8 : output mirror devices, same as MPR (separate instances, independent mismatch)
+* MC1-8 : output cascodes, same as MPRC (L = 1u, output resistance and compliance)
+XMO1 x1 vbp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMC1 ib1 vpc x1 vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMO2 x2 vbp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMC2 ib2 vpc x2 vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMO3 x3 vbp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMC3 ib3 vpc x3 vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMO4 x4 vbp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMC4 ib4 vpc x4 vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMO5 x5 vbp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMC5 ib5 vpc x5 vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMO6 x6 vbp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMC6 ib6 vpc x6 vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMO7 x7 vbp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMC7 ib7 vpc x7 vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMO8 x8 vbp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMC8 ib8 vpc x8 vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* ---- estimated wire loads (not drawn; metal at about 0.1 fF/um plus fringe) ---------
+* Cw_vbp, Cw_vpc : gate buses along the row of 9 mirror/cascode pairs, about 150 um each
+Cw_vbp vbp vss 20f
+Cw_vpc vpc vss 20f
+* Cw_vgn : core gate line to MN2a-d, MNP, MNC, MS2, about 80 um
+Cw_vgn vgn vss 10f
+* Cw_ib1-8 : each output's run to the block edge, about 100 um
+Cw_ib1 ib1 vss 10f
+Cw_ib2 ib2 vss 10f
+Cw_ib3 ib3 vss 10f
+Cw_ib4 ib4 vss 10f
+Cw_ib5 ib5 vss 10f
+Cw_ib6 ib6 vss 10f
+Cw_ib7 ib7 vss 10f
+Cw_ib8 ib8 vss 10f
+.ends cg_bias

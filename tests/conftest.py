@@ -1,0 +1,7 @@
+"""Test setup: the project root on sys.path so that `import meas` works from any folder."""
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)

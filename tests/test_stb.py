@@ -1,0 +1,70 @@
+"""Phase margin of synthetic loop gains with known answers."""
+import math
+
+import numpy as np
+import pytest
+
+from meas import MeasError
+from meas.stb import main, phase_margin
+from tests.rawgen import plot_bytes
+
+F = np.logspace(3, 9, 241)
+
+
+def two_pole(a0, p1, p2):
+    """A0 / ((1 + s/p1)(1 + s/p2)) at F (poles in Hz)."""
+    s = 1j * F
+    return a0 / ((1 + s / p1) * (1 + s / p2))
+
+
+def test_two_pole_margin():
+    """A0 = 1000, poles 10 kHz and 10 MHz: ugf near 9.3 MHz (solved exactly), pm near 52 deg."""
+    t = two_pole(1000, 1e4, 1e7)
+    pm, ugf = phase_margin(F, t)
+    # exact crossover: |T| = 1 solved numerically on a fine grid
+    ff = np.logspace(6, 8, 200001)
+    tt = 1000 / ((1 + 1j * ff / 1e4) * (1 + 1j * ff / 1e7))
+    k = np.argmin(abs(abs(tt) - 1))
+    assert ugf == pytest.approx(ff[k], rel=0.01)
+    assert pm == pytest.approx(180 + math.degrees(np.angle(tt[k])), abs=0.5)
+    assert 50 < pm < 54
+
+
+def test_lower_second_pole_lowers_margin():
+    """Moving the second pole down from 10 MHz to 2 MHz must cut the margin (catches a swapped sign)."""
+    assert phase_margin(F, two_pole(1000, 1e4, 2e6))[0] < phase_margin(F, two_pole(1000, 1e4, 1e7))[0] - 15
+
+
+def test_single_pole_is_90():
+    """A pure integrator-like loop (one pole) keeps 90 deg."""
+    assert phase_margin(F, two_pole(100, 1e4, 1e12))[0] == pytest.approx(90.0, abs=1.0)
+
+
+def test_positive_feedback_fails():
+    """A loop gain negative at low frequency is not a negative-feedback loop."""
+    with pytest.raises(MeasError):
+        phase_margin(F, -two_pole(100, 1e4, 1e7))
+
+
+def test_gain_below_one():
+    """No crossover: pm printed as 180, ugf 0."""
+    assert phase_margin(F, two_pole(0.5, 1e4, 1e7)) == (180.0, 0.0)
+
+
+def test_script_prints_each_loop(tmp_path, capsys):
+    """Two loops in two plots: pm_deg twice, in file order, with per-loop names."""
+    raw = plot_bytes("AC Analysis", {"frequency": F.astype(complex), "t_a": two_pole(1000, 1e4, 1e7)}) + \
+        plot_bytes("AC Analysis", {"frequency": F.astype(complex), "t_b": two_pole(1000, 1e4, 2e6)})
+    (tmp_path / "stb.raw").write_bytes(raw)
+    assert main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out.split("\n")
+    pms = [float(l.split("=")[1]) for l in out if l.startswith("pm_deg")]
+    assert len(pms) == 2 and pms[0] > pms[1] + 15
+    assert any(l.startswith("pm_a_deg") for l in out) and any(l.startswith("ugf_b_mhz") for l in out)
+
+
+def test_script_fails_on_truncated(tmp_path):
+    """A cut raw file prints nothing and exits 1."""
+    raw = plot_bytes("AC Analysis", {"frequency": F.astype(complex), "t_a": two_pole(1000, 1e4, 1e7)})
+    (tmp_path / "stb.raw").write_bytes(raw[:-100])
+    assert main([str(tmp_path)]) == 1
