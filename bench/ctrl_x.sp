@@ -1,17 +1,20 @@
 ctrl_x: cg_ctrl block bench, x = R2 g_cell against vc/(2 vref) (design review D3, D4)
 * cg_ctrl with the 28 other unit cells on vg as load (wells on vt, channels on a bench follower of vt).
+* Unit cells are w=18u l=3u ng=2 with ps = pd = 2 W (approximate for two fingers).
 * Bias: a plain 5 uA source into ib; this is the block bench only (in the whole
 * circuit cg_bias sources ib from a PMOS mirror).
 * x is measured as R2 * g_cell: g_cell is the small-signal conductance of a separate
 * 5-unit test cell whose ends sit at vt +- 0.5 mV (DC difference of 1 mV), R2 one Ru
 * measured the same way at the same corner. The reference is vc/(2 vref) at the pins
 * (x_err_pct) and at the sources before their 1 kOhm / 10 kOhm (x_err_src_pct).
-* rep_vs_cell_pct_*: the replica's large-signal conductance (I_c over its 41 mV) against
+* rep_vs_cell_pct_*: the replica's large-signal conductance (I_c over its ~41.7 mV) against
 * the test cell's small-signal conductance at the same vg (D4), at vc = 0.15 and 0.88 V.
 * x_lo, x_hi: x at vc = 0.10 and 0.90 V (source values, 17 steps of 50 mV); vg_lo, vg_hi:
 * lowest and highest vg over the sweep; idd_ua: largest supply current over the sweep,
 * the 5 uA of ib included. 'diag' lines split the error per point: replica Vds against
-* 2 Rb I_v, I_c/I_v against vc4/vr4, and the dividers.
+* 2 Rb I_v, I_c/I_v against vc4/vr4, the dividers, and node A against vtp and B against
+* vtm in mV. vds_err_max_pct, a_off_max_mv, b_off_max_mv: the largest magnitudes of
+* those three over vc 0.15 .. 0.85 (systematic: no mismatch in this bench).
 .include nominal.inc
 Vdd vdd 0 {vdd}
 Iib vdd ib 5u
@@ -20,44 +23,44 @@ Xc vdd 0 vc vref vg vt ib cg_ctrl
 * a bench follower of vt standing for the virtual grounds that other loops hold at vt
 * (their gate leakage then flows there, as in the whole circuit, not into the vt net)
 Evtl vtl 0 vt 0 1
-XL1 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL2 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL3 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL4 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL5 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL6 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL7 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL8 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL9 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL10 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL11 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL12 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL13 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL14 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL15 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL16 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL17 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL18 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL19 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL20 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL21 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL22 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL23 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL24 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL25 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL26 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL27 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL28 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+XL1 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL2 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL3 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL4 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL5 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL6 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL7 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL8 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL9 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL10 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL11 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL12 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL13 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL14 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL15 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL16 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL17 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL18 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL19 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL20 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL21 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL22 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL23 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL24 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL25 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL26 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL27 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL28 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 * test cell: 5 units (as R1), ends at vt +- 0.5 mV through bench followers of vt
 Etp tp0 0 vt 0 1
 Etm tm0 0 vt 0 1
 Vtp tp0 tp dc 0.5m
 Vtm tm tm0 dc 0.5m
-XT1 tp vg tm vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XT2 tp vg tm vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XT3 tp vg tm vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XT4 tp vg tm vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XT5 tp vg tm vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+XT1 tp vg tm vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XT2 tp vg tm vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XT3 tp vg tm vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XT4 tp vg tm vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XT5 tp vg tm vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 * R2 = one Ru, measured the same way
 Erp rp0 0 vt 0 1
 Erm rm0 0 vt 0 1
@@ -73,6 +76,9 @@ let xid = vector(17)
 let xids = vector(17)
 let vgs = vector(17)
 let idds = vector(17)
+let dvdss = vector(17)
+let das = vector(17)
+let dbs = vector(17)
 let i = 0
 while i < n
   alter @vvc[dc] = vcs[i]
@@ -87,8 +93,13 @@ while i < n
   let dvds = ((v(xc.a)-v(xc.b))/(v(xc.vtp)-v(xc.vtm)) - 1)*100
   let dvi = ((v(xc.nc)/v(xc.nr))/(v(xc.vc4)/v(xc.vr4)) - 1)*100
   let ddiv = ((v(xc.vc4)/v(xc.vr4))/(v(vc)/v(vref)) - 1)*100
+  let dam = (v(xc.a)-v(xc.vtp))*1000
+  let dbm = (v(xc.b)-v(xc.vtm))*1000
+  let dvdss[i] = dvds
+  let das[i] = dam
+  let dbs[i] = dbm
   let vcnow = vcs[i]
-  echo diag vc $&vcnow vds_err_pct $&dvds vi_err_pct $&dvi div_err_pct $&ddiv
+  echo diag vc $&vcnow vds_err_pct $&dvds vi_err_pct $&dvi div_err_pct $&ddiv a_mv $&dam b_mv $&dbm
   let i = i + 1
 end
 print vcs xs xid vgs
@@ -97,6 +108,9 @@ let e = abs(xs/xid - 1)*100
 let es = abs(xs/xids - 1)*100
 let emax = 0
 let esmax = 0
+let dvmax = 0
+let damax = 0
+let dbmax = 0
 let i = 1
 while i < 16
   if e[i] > emax
@@ -104,6 +118,15 @@ while i < 16
   end
   if es[i] > esmax
     let esmax = es[i]
+  end
+  if abs(dvdss[i]) > dvmax
+    let dvmax = abs(dvdss[i])
+  end
+  if abs(das[i]) > damax
+    let damax = abs(das[i])
+  end
+  if abs(dbs[i]) > dbmax
+    let dbmax = abs(dbs[i])
   end
   let i = i + 1
 end
@@ -121,6 +144,9 @@ echo "x_err_src_pct = $&x_err_src_pct"
 echo "vg_lo = $&vg_lo"
 echo "vg_hi = $&vg_hi"
 echo "idd_ua = $&idd_ua"
+echo "vds_err_max_pct = $&dvmax"
+echo "a_off_max_mv = $&damax"
+echo "b_off_max_mv = $&dbmax"
 * D4: replica conductance against the test cell at x = 0.15 and 0.88
 alter @vvc[dc] = 0.15
 op

@@ -1,6 +1,7 @@
-cusp-gain func: the whole circuit from a 0 V supply; a 1 MHz tone of 20 mVppd
-* differential; vc held at 0.10 V until 40 us, then ramped to 0.90 V at 240 us
-* (4 mV a cycle); the gain is measured cycle by cycle (meas/func.py).
+cusp-gain func: the whole circuit from a 0 V supply (10 us ramp); a 1 MHz tone
+* of 20 mVppd differential; vc held at 0.10 V until 60 us (the control loops settle
+* from power-up), then ramped to 0.90 V at 460 us (2 mV a cycle, 400 cycles);
+* the gain is measured cycle by cycle (meas/func.py, from 62 us).
 .include nominal.inc
 .include top.inc
 Xdut vdd 0 inp inn outp outn vc vref vcm cusp_gain
@@ -15,8 +16,8 @@ Rsn inns inn {rsrc_in}
 .control
 set num_threads=1
 * the control ramp reshapes the nominal vc source (still through its 1 kOhm)
-alter @vvc[pwl] = [ 0 0.1 40u 0.1 240u 0.9 250u 0.9 ]
-tran 10n 245u 0 10n
+alter @vvc[pwl] = [ 0 0.1 60u 0.1 460u 0.9 470u 0.9 ]
+tran 15.625n 461u 0 15.625n
 let vout = v(outp)-v(outn)
 let vin = v(inp)-v(inn)
 let vc = v(vc)

@@ -1,6 +1,7 @@
 cusp-gain noise: input-referred noise density at 1 MHz, maximum gain (gsel 1)
-* .noise from the floating differential source between the two 50 Ohm legs.
-* Besides vn_nv it prints the output noise contributions by device group (D5).
+* .noise from the floating differential source between the two 50 Ohm legs,
+* with a summary at the one point, so that every device's output noise is kept;
+* meas/noise.py prints vn_nv and the contributions by device group (D5).
 .include nominal.inc
 .param gsel=1
 .include top.inc
@@ -9,9 +10,8 @@ Vdd vdd 0 {vdd}
 Vsig inps inns dc 0 ac 1
 .control
 set num_threads=1
-noise v(outp,outn) vsig lin 1 1meg 1meg
+noise v(outp,outn) vsig dec 1 1meg 1meg 1
 setplot noise1
-let vn_nv = 1e9*inoise_spectrum
-echo "vn_nv = $&vn_nv"
+write noise.raw all
 .endc
 .end

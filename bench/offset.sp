@@ -13,10 +13,11 @@ set num_threads=1
 tran 50n 100u
 let vod = v(outp)-v(outn)
 meas tran vo_avg avg vod from=90u to=100u
+set voval = "$&vo_avg"
 ac lin 1 100k 100k
 let gk = mag(v(outp)-v(outn))
 let a = gk
-let vos_mv = 1000*vo_avg/a
+let vos_mv = 1000*$voval/a
 echo "gain_lin = $&a"
 echo "vos_mv = $&vos_mv"
 .endc

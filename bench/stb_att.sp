@@ -23,7 +23,7 @@ alter @v.xdut.xcore.xatt.vlpa[acmag] = 1
 alter @v.xdut.xcore.xatt.vlpa[acphase] = 0
 alter @v.xdut.xcore.xatt.vlpb[acmag] = 1
 alter @v.xdut.xcore.xatt.vlpb[acphase] = 180
-ac dec 20 1k 1g
+ac dec 20 1 1g
 let t_att_dm = -((1)*v(xdut.xcore.xatt.vgp) + (-1)*v(xdut.xcore.xatt.vgn))/((1)*v(xdut.xcore.xatt.vgpf) + (-1)*v(xdut.xcore.xatt.vgnf))
 write stb.raw t_att_dm
 alter @v.xdut.xcore.xatt.vlpa[acmag] = 0
@@ -35,7 +35,7 @@ alter @v.xdut.xcore.xatt.xota.vlpcm1[acmag] = 1
 alter @v.xdut.xcore.xatt.xota.vlpcm1[acphase] = 0
 alter @v.xdut.xcore.xatt.xota.vlpcm2[acmag] = 1
 alter @v.xdut.xcore.xatt.xota.vlpcm2[acphase] = 0
-ac dec 20 1k 1g
+ac dec 20 1 1g
 let t_att_cmfb = -((1)*v(xdut.xcore.xatt.vgp) + (1)*v(xdut.xcore.xatt.vgn))/((1)*v(xdut.xcore.xatt.xota.outpc) + (1)*v(xdut.xcore.xatt.xota.outnc))
 write stb.raw t_att_cmfb
 alter @v.xdut.xcore.xatt.xota.vlpcm1[acmag] = 0
@@ -47,7 +47,7 @@ alter @v.xdut.xcore.xatt.vlpo1[acmag] = 1
 alter @v.xdut.xcore.xatt.vlpo1[acphase] = 0
 alter @v.xdut.xcore.xatt.vlpo2[acmag] = 1
 alter @v.xdut.xcore.xatt.vlpo2[acphase] = 0
-ac dec 20 1k 1g
+ac dec 20 1 1g
 let t_att_cm = -((1)*v(xdut.xcore.xatt.vgp) + (1)*v(xdut.xcore.xatt.vgn))/((1)*v(xdut.xcore.xatt.vgpc) + (1)*v(xdut.xcore.xatt.vgnc))
 write stb.raw t_att_cm
 alter @v.xdut.xcore.xatt.vlpo1[acmag] = 0
@@ -59,7 +59,7 @@ alter @v.xdut.xvi.vlpc1[acmag] = 1
 alter @v.xdut.xvi.vlpc1[acphase] = 0
 alter @v.xdut.xvi.vlpc2[acmag] = 1
 alter @v.xdut.xvi.vlpc2[acphase] = 0
-ac dec 20 1k 1g
+ac dec 20 1 1g
 let t_vi_cm = -((1)*v(xdut.ip) + (1)*v(xdut.in))/((1)*v(xdut.xvi.ipc) + (1)*v(xdut.xvi.inc))
 write stb.raw t_vi_cm
 alter @v.xdut.xvi.vlpc1[acmag] = 0

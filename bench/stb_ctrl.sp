@@ -20,34 +20,34 @@ Xc vdd 0 vc vref vg vt ib cg_ctrl
 * a bench follower of vt standing for the virtual grounds that other loops hold at vt
 * (their gate leakage then flows there, as in the whole circuit, not into the vt net)
 Evtl vtl 0 vt 0 1
-XL1 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL2 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL3 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL4 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL5 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL6 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL7 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL8 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL9 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL10 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL11 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL12 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL13 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL14 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL15 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL16 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL17 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL18 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL19 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL20 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL21 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL22 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL23 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL24 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL25 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL26 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL27 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XL28 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+XL1 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL2 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL3 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL4 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL5 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL6 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL7 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL8 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL9 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL10 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL11 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL12 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL13 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL14 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL15 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL16 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL17 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL18 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL19 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL20 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL21 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL22 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL23 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL24 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL25 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL26 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL27 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XL28 vtl vg vtl vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 * probes: Norton voltage injection across each gate resistor, shunt current injection
 Iv_replica xc.bg xc.b dc 0 ac 0
 Ii_replica 0 xc.b dc 0 ac 0

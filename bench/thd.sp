@@ -6,6 +6,7 @@ cusp-gain thd: 1 MHz tone at the lesser of 400 mVppd output or 400 mVppd input
 * this bench runs at the gsel its row gives: {gsel}
 .param gsel_here={gsel}
 .include top.inc
+.csparam vin_cm={vin_cm}
 Xdut vdd 0 inp inn outp outn vc vref vcm cusp_gain
 Cl1 outp 0 1p
 Cl2 outn 0 1p
@@ -24,6 +25,7 @@ if 0.4/g1 < 0.4
   let vin_ppd = 0.4/g1
 end
 let amp = vin_ppd/4
+* the input CM as a number for alter (the .param through .csparam)
 echo "gain_1mhz = $&g1"
 alter @vip[sin] = [ $&vin_cm $&amp 1meg 0 0 0 ]
 alter @vin[sin] = [ $&vin_cm $&amp 1meg 0 0 180 ]

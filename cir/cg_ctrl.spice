@@ -3,24 +3,36 @@
 *   I_v = (vref/4)/Rv sets Vds0 = vtp - vtm = 2 Rb I_v across the replica,
 *   I_c = (vc/4)/Rc is forced through the replica by A4 driving vg,
 *   so g_rep = I_c/Vds0 and x = R2 g_rep = (R2 Rv)/(2 Rb Rc) vc/vref = vc/(2 vref)
-*   with R2 = Rb = Ru and Rv = Rc = 6 Ru.
+*   with R2 = Rb = Ru and Rv = Rc = 6 Ru (Vds0 = vref/12 = 41.7 mV at vref 0.5 V).
 * Ports: vdd vss vc vref vg vt ib
 *   vc, vref : control and reference voltages (each sees a 1 MOhm rhigh divider)
 *   vg       : triode gate line of the unit cells (33 units in all, 5 of them here)
-*   vt       : cell level, vdd - 9/6 vref/4 ~ vdd - 0.19 V; gates and n-wells elsewhere
+*   vt       : cell level, vdd - 12/6 vref/4 = vdd - 0.25 V (Ra = 11 Ru, docs/notes/headroom.md);
+*              gates and n-wells elsewhere
 *   ib       : 5 uA DC sourced in by cg_bias (sunk by the diode XMB0A/B)
-* Shared units: U = sg13_lv_pmos w=18u l=3u (gate vg, well vt); Ru = rppd w=4u l=20u.
+* Shared units: U = sg13_lv_pmos w=18u l=3u ng=2 (gate vg, well vt); Ru = rppd w=4u l=20u.
+* MOS wider than 10 um are drawn as fingers of <= 10 um (ng); for ng > 1, ps = pd = 2 W
+*   is an approximation (no end sidewalls).
 * Amplifiers: A1, A2 PMOS-input two-stage Miller (inputs near vss, D3), second stage
 *   a copy of the load device so the first stage is balanced (no systematic offset);
-*   A3, A4 NMOS-input folded cascode (inputs at vdd - 0.17..0.21 V, where a PMOS-mirror
+*   A3, A4 NMOS-input folded cascode (inputs at vdd - 0.23..0.27 V, where a PMOS-mirror
 *   load has no room): resistor top sources Rt, long-L PMOS cascodes, wide-swing
-*   cascoded NMOS mirror (NMOS ro is low in this kit even at long L). A4 has an NMOS
-*   common-source second stage so vg swings low; A3's second stage is the pass XMP.
-* Loop breaks: XRG1..4 are series gate resistors (~0.9 kOhm) at the four feedback inputs;
-*   stb_ctrl injects across them (Tian). Current at tt ~118 uA including ib's 5 uA.
-* Simulated (schematic): ctrl_x and stb_ctrl at tt, ss_cold, ss_hot, ff_hot and the
-*   crossing ss/-40 C/1.08 V/res bcs. Not yet run: mismatch (sigma(Vos) are hand
-*   estimates in docs/notes), layout.
+*   cascoded NMOS mirror (3/48 units, kept out of their knee by vbn). Both second stages
+*   are NMOS common-source devices at 10 uA whose gate level equals the mirror level
+*   (m3a, m4a ~0.50-0.55 V), so both fold outputs sit at their mirror's level; each fold
+*   output carries a gate dummy equal to the mirror gates (gate leakage at 85 C).
+*   A3's node A is sourced by a fixed 10 uA (XMS) plus a copy of I_c (XMS2, from a
+*   quarter copy of A2's pass device), so A3's sink XM3G carries ~6-9 uA at every vc.
+* Loop breaks: XRG1..4 are series gate resistors (~0.8 kOhm) at the four feedback inputs;
+*   stb_ctrl injects across them (Tian).
+* Simulated (schematic, ctrl_x and stb_ctrl): tt, ss_cold, ss_hot, ff_hot and the crossing
+*   ss/-40 C/1.08 V/res bcs. Supply current 119.7 uA at tt (ctrl_x, largest over vc,
+*   ib's 5 uA included). Phase margins 65.7-95 deg over those corners, gsel 0 and 1.
+*   Systematic A - vtp <= 0.04 mV at tt/ss_cold/crossing, 0.095 mV ss_hot, 0.133 mV
+*   ff_hot; B - vtm <= 0.095 mV; replica Vds within 0.46 % of 2 Rb I_v (vc 0.15-0.85).
+*   x error at vc = 0.15 is 1.4-2.5 % (0.72 % ff_hot), set by the replica's
+*   large-signal conductance against a cell (D4, docs/notes/ctrl-replica-vds.md).
+*   Not yet run: mismatch (sigma(Vos) are hand estimates in docs/notes), layout.
 .subckt cg_ctrl vdd vss vc vref vg vt ib
 
 * ---------------- bias from ib ----------------
@@ -35,15 +47,15 @@ XMPB0B vbp vbp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68
 * A3/A4 folded-cascode biases (each a replica of the branch it biases):
 * vbc: fold nodes at vdd - 2.5 uA * Rcb ~ vdd - 0.19 V (cascode diodes at the cascodes' density),
 * so each Rt (= Rcb/2, same strip) carries 5 uA: 3.75 uA pair half + 1.25 uA fold
-XRCB vdd cb vss rppd w=1u l=292u $ ~76 kOhm: 0.19 V at 2.5 uA, tracks Rd
-XMCB1 vbc vbc cb vdd sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ PMOS cascode unit as diode, 1.25 uA
-XMCB2 vbc vbc cb vdd sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ PMOS cascode unit as diode, 1.25 uA
+XRCB vdd cb vss rppd w=1u l=292u $ ~76 kOhm: 0.19 V at 2.5 uA, same strip as Rt (tracks it)
+XMCB1 vbc vbc cb vdd sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=5.44p ps=32u pd=32u $ PMOS cascode unit as diode, 1.25 uA
+XMCB2 vbc vbc cb vdd sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=5.44p ps=32u pd=32u $ PMOS cascode unit as diode, 1.25 uA
 XMB2A vbc ib vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.5 uA sink of the vbc branch
-* vbn: NMOS cascode gate, bottom mirror drains at 2.5 uA * Rnb ~ 0.25 V
+* vbn: NMOS cascode gate, bottom mirror drains at 2.5 uA * Rnb ~ 0.36 V
 XMPB1 vbn vbp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ Pb, 2.5 uA into the vbn branch
-XMNB1 vbn vbn nb vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ NMOS cascode unit as diode, 1.25 uA
-XMNB2 vbn vbn nb vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ NMOS cascode unit as diode, 1.25 uA
-XRNB nb vss vss rppd w=1u l=308u $ ~80 kOhm: 0.2 V at 2.5 uA, room for the strong-inversion bottom mirror
+XMNB1 vbn vbn nb vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32u pd=32u $ NMOS cascode unit as diode, 1.25 uA (16/2 in two fingers: weak inversion, knee ~0.1 V)
+XMNB2 vbn vbn nb vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32u pd=32u $ NMOS cascode unit as diode, 1.25 uA
+XRNB nb vss vss rppd w=1u l=560u $ ~146 kOhm: nb ~0.36 V at 2.5 uA puts the mirror drains (e3a, e4a 0.36-0.40 V) past the 3/48 knee (~0.33 V) and leaves the cascodes 0.10-0.15 V
 
 * ---------------- dividers /4 (D3): rhigh 250 kOhm strips, 1 MOhm per divider ----------------
 XRDC1 vc dc1 vss rhigh w=1u l=169u $ 250 kOhm strip (top 1 of 3), matched to the vref divider
@@ -74,12 +86,12 @@ XCVT vt vdd cap_cmim w=36u l=36u $ ~2 pF: holds vt against the gates and wells i
 * ---------------- A1: vref V-to-I, I_v = vr4/Rv ----------------
 XM1T1 t1 vbp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ tail Pb, 2.5 uA
 XM1T2 t1 vbp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ tail Pb, 2.5 uA
-XRG1 nr nrg vss rppd w=2u l=6u $ gate resistor ~0.9 kOhm: the break for the loop probe of stb_ctrl (pole with the pair gate > 30 MHz)
-XM1A d1a nrg t1 t1 sg13_lv_pmos w=40u l=10u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ input pair: 400 um2 for offset, weak inversion
-XM1B d1b vr4 t1 t1 sg13_lv_pmos w=40u l=10u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ input pair (non-inverting side)
-XM1C d1a d1a vss vss sg13_lv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ load mirror: 400 um2, low Vgs keeps the pair saturated at vin 0.04 V
-XM1D d1b d1a vss vss sg13_lv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ load mirror
-XM1E g1 d1b vss vss sg13_lv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ second stage: copy of the load at 2.5 uA, so d1b = d1a at balance (no systematic offset)
+XRG1 nr nrg vss rppd w=2u l=6u $ gate resistor ~0.8 kOhm: the break for the loop probe of stb_ctrl (pole with the pair gate > 30 MHz)
+XM1A d1a nrg t1 t1 sg13_lv_pmos w=40u l=10u ng=4 as=13.6p ad=13.6p ps=80u pd=80u $ input pair: 400 um2 for offset, weak inversion
+XM1B d1b vr4 t1 t1 sg13_lv_pmos w=40u l=10u ng=4 as=13.6p ad=13.6p ps=80u pd=80u $ input pair (non-inverting side)
+XM1C d1a d1a vss vss sg13_lv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=40u pd=40u $ load mirror: 400 um2, low Vgs keeps the pair saturated at vin 0.04 V
+XM1D d1b d1a vss vss sg13_lv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=40u pd=40u $ load mirror
+XM1E g1 d1b vss vss sg13_lv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=40u pd=40u $ second stage: copy of the load at 2.5 uA, so d1b = d1a at balance (no systematic offset)
 XM1L1 g1 vbp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second-stage load Pb, 2.5 uA = half the tail
 XC1 d1b z1 cap_cmim w=97u l=97u $ Miller 14 pF: UGF ~0.2 MHz, below the load-mirror pole (~0.8 MHz, 400 um2 loads)
 XRZ1 z1 g1 vss rppd w=1u l=200u $ nulling resistor ~52 kOhm: zero near the second-stage pole, PM 75-85 deg
@@ -95,11 +107,11 @@ XRV6 rv5 vss vss rppd w=4u l=20u $ Rv
 XM2T1 t2 vbp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ tail Pb, 2.5 uA
 XM2T2 t2 vbp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ tail Pb, 2.5 uA
 XRG2 nc ncg vss rppd w=2u l=6u $ gate resistor: the break for the loop probe
-XM2A d2a ncg t2 t2 sg13_lv_pmos w=40u l=10u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ input pair, as A1
-XM2B d2b vc4 t2 t2 sg13_lv_pmos w=40u l=10u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ input pair (non-inverting side)
-XM2C d2a d2a vss vss sg13_lv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ load mirror, as A1
-XM2D d2b d2a vss vss sg13_lv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ load mirror
-XM2E g2 d2b vss vss sg13_lv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ second stage: copy of the load at 2.5 uA, so d2b = d2a at balance (no systematic offset)
+XM2A d2a ncg t2 t2 sg13_lv_pmos w=40u l=10u ng=4 as=13.6p ad=13.6p ps=80u pd=80u $ input pair, as A1
+XM2B d2b vc4 t2 t2 sg13_lv_pmos w=40u l=10u ng=4 as=13.6p ad=13.6p ps=80u pd=80u $ input pair (non-inverting side)
+XM2C d2a d2a vss vss sg13_lv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=40u pd=40u $ load mirror, as A1
+XM2D d2b d2a vss vss sg13_lv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=40u pd=40u $ load mirror
+XM2E g2 d2b vss vss sg13_lv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=40u pd=40u $ second stage: copy of the load at 2.5 uA, so d2b = d2a at balance (no systematic offset)
 XM2L1 g2 vbp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second-stage load Pb, 2.5 uA = half the tail
 XC2 d2b z2 cap_cmim w=97u l=97u $ Miller 14 pF, as A1
 XRZ2 z2 g2 vss rppd w=1u l=200u $ nulling resistor ~52 kOhm, as A1
@@ -111,56 +123,64 @@ XRC4 rc3 rc4 vss rppd w=4u l=20u $ Rc
 XRC5 rc4 rc5 vss rppd w=4u l=20u $ Rc
 XRC6 rc5 vss vss rppd w=4u l=20u $ Rc
 
-* ---------------- replica: 4 unit cells from A to B ----------------
-XMU1 a vg b vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u $ unit U (replica 1 of 5)
-XMU2 a vg b vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u $ unit U (replica 2 of 5)
-XMU3 a vg b vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u $ unit U (replica 3 of 5)
-XMU4 a vg b vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u $ unit U (replica 4 of 5)
-XMU5 a vg b vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u $ unit U (replica 5 of 5)
+* ---------------- replica: 5 unit cells from A to B ----------------
+XMU1 a vg b vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u $ unit U (replica 1 of 5; 5 units as R1 in cg_att)
+XMU2 a vg b vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u $ unit U (replica 2 of 5)
+XMU3 a vg b vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u $ unit U (replica 3 of 5)
+XMU4 a vg b vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u $ unit U (replica 4 of 5)
+XMU5 a vg b vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u $ unit U (replica 5 of 5)
 
 * ---------------- A3: buffer holding A at vtp ----------------
 XM3T1 t3 ib vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tail Nb (1 of 3), 7.5 uA in all
 XM3T2 t3 ib vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tail Nb (2 of 3)
 XM3T3 t3 ib vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tail Nb (3 of 3)
-XRG3 a ag vss rppd w=2u l=6u $ gate resistor: the break for the loop probe
-XM3A f3a ag t3 vss sg13_lv_nmos w=60u l=40u ng=6 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ sensing pair: 2400 um2, sigma(dVth) 0.11 mV; W/L 1.5 keeps Vgs up for drain room
-XM3B f3b vtp t3 vss sg13_lv_nmos w=60u l=40u ng=6 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ sensing pair
+XRG3 a ag vss rppd w=2u l=6u $ gate resistor ~0.8 kOhm: the break for the loop probe
+XM3A f3a ag t3 vss sg13_lv_nmos w=60u l=40u ng=6 as=20.4p ad=20.4p ps=120u pd=120u $ sensing pair: 2400 um2, sigma(dVth) 0.11 mV; W/L 1.5 keeps Vgs up for drain room
+XM3B f3b vtp t3 vss sg13_lv_nmos w=60u l=40u ng=6 as=20.4p ad=20.4p ps=120u pd=120u $ sensing pair
 XRT3A vdd f3a vss rppd w=2u l=292u $ Rt ~38 kOhm top source: at 0.19 V headroom a resistor gives the lowest gm (I/V) and matches best
 XRT3B vdd f3b vss rppd w=2u l=292u $ Rt
-XM3C m3a vbc f3a vdd sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ PMOS cascode, 1.25 uA; long L: gm*ro ~1000, PMOS ro is the good one here keeps the fold nodes still
-XM3D o3 vbc f3b vdd sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ PMOS cascode
-XM3N m3a vbn e3a vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ NMOS cascode (NMOS ro is low: needed for gain)
-XM3H o3 vbn e3b vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ NMOS cascode
-XM3E e3a m3a vss vss sg13_lv_nmos w=6u l=48u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ bottom mirror: 288 um2, strong inversion (low gm)
-XM3F e3b m3a vss vss sg13_lv_nmos w=6u l=48u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ bottom mirror: 288 um2, strong inversion (low gm)
-XMP a o3 vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80u pd=80u $ pass into A, 13..40 uA at Vsd 0.23 V (Vsg near 0.5 V keeps A3's PMOS cascode saturated)
-XC3 a z3 cap_cmim w=115u l=115u $ Miller 20 pF from A to the pass gate: UGF 0.1-0.5 MHz, below the mirror and fold poles
-XRZ3 z3 o3 vss rppd w=1u l=150u $ nulling resistor ~39 kOhm
-XMBL1 a ib vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ bleed Nb (1 of 4): 10 uA keeps gm of XMP up
-XMBL2 a ib vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ bleed Nb (2 of 4)
-XMBL3 a ib vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ bleed Nb (3 of 4)
-XMBL4 a ib vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ bleed Nb (4 of 4)
+XM3C m3a vbc f3a vdd sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=5.44p ps=32u pd=32u $ PMOS cascode, 1.25 uA; long L: gm*ro ~1000, PMOS ro is the good one here keeps the fold nodes still
+XM3D o3 vbc f3b vdd sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=5.44p ps=32u pd=32u $ PMOS cascode
+XM3N m3a vbn e3a vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32u pd=32u $ NMOS cascode (NMOS ro is low: needed for gain); 16/2 ng=2 in weak inversion, knee ~0.1 V, fits between e3a and m3a
+XM3H o3 vbn e3b vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32u pd=32u $ NMOS cascode
+XM3E e3a m3a vss vss sg13_lv_nmos w=3u l=48u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ bottom mirror 3/48 at 1.25 uA: strong inversion (low gm); its offset share goes as 1/L, so narrowing 6u to 3u keeps it and raises m3a to 0.50-0.55 V for cascode room
+XM3F e3b m3a vss vss sg13_lv_nmos w=3u l=48u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ bottom mirror, as XM3E
+XM3X vss o3 vss vss sg13_lv_nmos w=3u l=48u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ gate dummy (d = s = vss): the nA gate leakage of XM3E/F at ff_hot loads m3a; one dummy of the same unit gives o3 the same (two over-compensate: full channel at 0 V)
+XMS a vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=4 as=5.44p ad=5.44p ps=32u pd=32u $ fixed part of A's source: 4 Pb fingers (4u/4u) = 10 uA, the standing current of XM3G (Vsd 0.23 V, at its knee: its current only sets XM3G's)
+XMS2 a pd3 vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=80u pd=80u $ tracking part: 4 x XMPD ~ I_c (0.7..8 uA per 10u finger; Vsdsat 0.09-0.21 V < 0.23 V); L=2u for ro, it delivers 85-90 % of I_c
+XMPD pd3 pd3 vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ diode for the I_c/4 copy, one XMS2 finger
+XMCC pd3 g2 ncc vss sg13_lv_nmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ quarter copy of XMC (same gate g2, 1/4 W, 4 Rc): I_c/4 (costs 0.7-8 uA), so A3's sink carries 6-9 uA at every vc instead of 8-37 uA
+XRCC1 ncc rcc1 vss rppd w=1u l=20u $ Rc' = 6 strips of 20 sq = 4 Rc
+XRCC2 rcc1 rcc2 vss rppd w=1u l=20u $ Rc'
+XRCC3 rcc2 rcc3 vss rppd w=1u l=20u $ Rc'
+XRCC4 rcc3 rcc4 vss rppd w=1u l=20u $ Rc'
+XRCC5 rcc4 rcc5 vss rppd w=1u l=20u $ Rc'
+XRCC6 rcc5 vss vss rppd w=1u l=20u $ Rc'
+XM3G a o3 vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second stage sinks XMS + XMS2 - I_c (6-9 uA): 2/4 at that current has the Vgs of the mirror level m3a (3/48 at 1.25 uA), so o3 sits within -50..+35 mV of m3a and the fold is balanced
+XC3 a z3 cap_cmim w=160u l=160u $ Miller 38 pF from A to o3: XM3G's gm (~60 uS) puts the A pole near 1 MHz; buffer UGF 40-150 kHz, kept near the replica loop's and below the mirror pole
+XRZ3 z3 o3 vss rppd w=1u l=150u $ nulling resistor ~39 kOhm: LHP zero past the buffer UGF (100u and 200u+ lose margin at ss_cold)
 
 * ---------------- A4: replica loop, senses B against vtm, drives vg ----------------
 XM4T1 t4 ib vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tail Nb (1 of 3), 7.5 uA in all
 XM4T2 t4 ib vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tail Nb (2 of 3)
 XM4T3 t4 ib vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tail Nb (3 of 3)
-XM4A f4a vtm t4 vss sg13_lv_nmos w=60u l=40u ng=6 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ Vds-sensing pair: 2400 um2, sigma(dVth) 0.11 mV; W/L 1.5 keeps Vgs up for drain room
+XM4A f4a vtm t4 vss sg13_lv_nmos w=60u l=40u ng=6 as=20.4p ad=20.4p ps=120u pd=120u $ Vds-sensing pair: 2400 um2, sigma(dVth) 0.11 mV; W/L 1.5 keeps Vgs up for drain room
 XRG4 b bg vss rppd w=2u l=6u $ gate resistor: the break for the loop probe
-XM4B f4b bg t4 vss sg13_lv_nmos w=60u l=40u ng=6 as=20.4p ad=20.4p ps=120.68u pd=120.68u $ Vds-sensing pair
+XM4B f4b bg t4 vss sg13_lv_nmos w=60u l=40u ng=6 as=20.4p ad=20.4p ps=120u pd=120u $ Vds-sensing pair
 XRT4A vdd f4a vss rppd w=2u l=292u $ Rt ~38 kOhm top source: at 0.19 V headroom a resistor gives the lowest gm (I/V) and matches best
 XRT4B vdd f4b vss rppd w=2u l=292u $ Rt
-XM4C m4a vbc f4a vdd sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ PMOS cascode, 1.25 uA; long L: gm*ro ~1000, PMOS ro is the good one here keeps the fold nodes still
-XM4D o4 vbc f4b vdd sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ PMOS cascode
-XM4N m4a vbn e4a vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ NMOS cascode (NMOS ro is low: needed for gain)
-XM4H o4 vbn e4b vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ NMOS cascode
-XM4E e4a m4a vss vss sg13_lv_nmos w=6u l=48u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ bottom mirror: 288 um2, strong inversion (low gm)
-XM4F e4b m4a vss vss sg13_lv_nmos w=6u l=48u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ bottom mirror: 288 um2, strong inversion (low gm)
-XM4G vg o4 vss vss sg13_lv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ second stage, 10 uA; W sets o4 a little below m4a so that A4's systematic offset tracks A3's (cancels in Vds at tt, ss); pulls vg to 0.1 V
+XM4C m4a vbc f4a vdd sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=5.44p ps=32u pd=32u $ PMOS cascode, 1.25 uA; long L: gm*ro ~1000, PMOS ro is the good one here keeps the fold nodes still
+XM4D o4 vbc f4b vdd sg13_lv_pmos w=16u l=16u ng=2 as=5.44p ad=5.44p ps=32u pd=32u $ PMOS cascode
+XM4N m4a vbn e4a vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32u pd=32u $ NMOS cascode (NMOS ro is low: needed for gain); 16/2 ng=2 as XM3N
+XM4H o4 vbn e4b vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32u pd=32u $ NMOS cascode
+XM4E e4a m4a vss vss sg13_lv_nmos w=3u l=48u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ bottom mirror 3/48 at 1.25 uA, as XM3E
+XM4F e4b m4a vss vss sg13_lv_nmos w=3u l=48u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ bottom mirror, as XM3E
+XM4X vss o4 vss vss sg13_lv_nmos w=3u l=48u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ gate dummy, as XM3X
+XM4G vg o4 vss vss sg13_lv_nmos w=2.9u l=4u as=0.99p ad=0.99p ps=6.48u pd=6.48u $ second stage, 10 uA: 2.9/4 has the Vgs of the mirror level m4a at 10 uA (o4 within -45..+40 mV of m4a); pulls vg to 0.2 V (in its knee below ~0.3 V at ss_hot)
 XM4L1 vg vbp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second-stage load Pb, 10 uA in all
 XM4L2 vg vbp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second-stage load Pb, 10 uA in all
 XM4L3 vg vbp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second-stage load Pb, 10 uA in all
 XM4L4 vg vbp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second-stage load Pb, 10 uA in all
-XC4 o4 z4 cap_cmim w=115u l=115u $ Miller 20 pF: vg carries ~10 pF of gates; replica-loop UGF 15-300 kHz over gsel and corners
+XC4 o4 z4 cap_cmim w=163u l=163u $ Miller 40 pF: vg carries ~10 pF of gates and XM4G's gm is ~70 uS; replica-loop UGF 7-190 kHz over gsel and corners, below the buffer loop it couples to
 XRZ4 z4 vg vss rppd w=1u l=150u $ nulling resistor ~39 kOhm: zero near the vg pole
 .ends cg_ctrl

@@ -1,25 +1,28 @@
 * cg_ota2: fully differential two-stage Miller OTA for the cell level vt.
 * First stage: NMOS pair folded into PMOS cascodes, so that the pair's drains
 * sit near vdd while the first-stage outputs (gp, gn) are free to sit at an
-* NMOS gate level (input CM vt = vdd - 0.2 V cannot host an NMOS pair with a
+* NMOS gate level (input CM vt = vdd - 0.25 V cannot host an NMOS pair with a
 * plain PMOS load at 1.08 V, see docs/notes/headroom.md).
 * Second stage: NMOS sinks (gates gp/gn, exposed so that cg_att can copy the
 * sink currents) with rppd loads from vdd; Cc from each output to its fold node.
 * CMFB: outputs averaged by two rhigh strips, compared with vcmref,
 * drawing from the folding nodes.
 * Sign: outp follows inp (non-inverting on the same side).
-* Parameter cw (side of the compensation cap) sets the compensation per use. ib: 5 uA sourced in by cg_bias. Current at tt: about 105 uA.
+* Parameter cw (side of the compensation cap) sets the compensation per use.
+* ib: 5 uA sourced in by cg_bias. Current at tt: about 115 uA.
 .subckt cg_ota2 vdd vss inp inn outp outn gp gn vcmref ib cw=22u
-* bias: ib diode; 5 uA unit, L = 2u for mirror accuracy
-XMb0 ib ib vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bias: ib diode; 5 uA unit 8u/8u: W/L = 1, and L = 8u keeps the mirrors within about 2 %
+* over the 0.2-0.5 V spread of their drain voltages (2u/2u units put the CMFB 44 mV off,
+* docs/notes/ota2-cm-offset.md)
+XMb0 ib ib vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * tail 20 uA (m=4 of the ib diode's unit; bias mirrors share one draw): the pair runs 10 uA a side
-XM5 tail ib vss vss sg13_lv_nmos w=2u l=2u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM5 tail ib vss vss sg13_lv_nmos w=8u l=8u m=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * pair 4u/2u: strong inversion, gm near 0.1 mS so that GBW = gm/Cc stays near 14 MHz
 * below the output pole; sigma(Vos) about 1.4 mV (Avt 3.9 mV um / sqrt(8 um2))
 XM1 f1 inp tail vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM2 f2 inn tail vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * PMOS bias diode vbp (5 uA) and the folding sources
-XMb1 vbp ib vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb1 vbp ib vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * Mpb sits at the fold nodes' Vsd through Mpbc (gate vbpc), so the sources
 * that copy it match its current (low-voltage cascode mirror)
 XMpb npb vbp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -28,7 +31,7 @@ XMpbc vbp vbpc npb vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20
 XM3 f1 vbp vdd vdd sg13_lv_pmos w=10u l=2u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XM4 f2 vbp vdd vdd sg13_lv_pmos w=10u l=2u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * cascode gate: vbpc = vdd - 5uA*47k - Vsg(Mpc); Mpc has M3c's current density, so f1 = vdd - 0.23 V (M3 saturated)
-XMb2 vbpc ib vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb2 vbpc ib vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRpc vdd npc vss rppd w=1u l=180u
 XMpc vbpc vbpc npc vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * cascodes 5 uA: same W/L as Mpc
@@ -36,14 +39,14 @@ XM3c gp vbpc f1 vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68
 XM4c gn vbpc f2 vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * first-stage NMOS loads 5 uA (the ib unit), cascoded for a first-stage gain near 1000;
 * the CMFB acts at f1/f2 instead
-XM7 n7 ib vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM8 n8 ib vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM7 n7 ib vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM8 n8 ib vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM7c gp vbnc n7 vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM8c gn vbnc n8 vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * cascode gate: a weak diode (1u/4u) at 5 uA sits a Vdsat or two above M7c's Vgs
 XMpbn vbnc vbp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMbnc vbnc vbnc vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* second stage: sinks at 20 uA, W/L = 2 so that gp sits near 0.5 V (room for the
+* second stage: sinks near 26 uA (0.25 V over 9.5 kOhm), W/L = 2 so that gp sits near 0.5 V (room for the
 * cascoded loads below and the PMOS cascodes above); gm near 0.3 mS puts the
 * output pole near 30 MHz with 1.5 pF. Loads rppd 9.5 kOhm from vdd: 20 uA at an
 * output level vdd - 0.19 V, with the noise of a resistor, not of a PMOS source.
@@ -68,7 +71,7 @@ XRcn outnc cms vss rhigh w=1u l=74u
 * 5 uA each from the folding nodes f1/f2 (near vdd - 0.15 V, so the pair keeps
 * 0.4 V of Vds); the sensing side returns to vdd. Output CM high -> less drawn
 * from f1/f2 -> gp/gn rise -> sinks draw more -> outputs fall.
-XM12 ctail ib vss vss sg13_lv_nmos w=2u l=2u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM12 ctail ib vss vss sg13_lv_nmos w=8u l=8u m=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM10 vdd cms ctail vss sg13_lv_nmos w=10u l=1u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XM11a f1 vcmref ctail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XM11b f2 vcmref ctail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u

@@ -25,10 +25,12 @@ XMtn ion cmg vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Vlps1 iop iopc dc 0
 Vlps2 ion ionc dc 0
 Xcm vdd vss iopc ionc vt cmg ib2 cg_cmamp
-* TIA: iop drives inn, so tn (outn) falls as iop rises; RF from iop to tn, ion to tp
+* TIA: iop drives inp, so tn (outn) falls as iop rises (outp - outn = A (inp - inn));
+* RF from iop to tn and from ion to tp closes the loop with negative feedback
 Vlpt1 iop iopf dc 0
 Vlpt2 ion ionf dc 0
-Xtia vdd vss ionf iopf tp tn gtp gtn vr ib1 cg_ota2
+* TIA compensation cw = 26u (0.99 pF): 22u left the TIA DM loop 38 deg at gsel 0
+Xtia vdd vss iopf ionf tp tn gtp gtn vr ib1 cg_ota2 cw=26u
 * TIA output CM loop (case 2 of the second review): tp/tn average above vt -> vr down
 Vlpo1 tp tpc dc 0
 Vlpo2 tn tnc dc 0
@@ -64,19 +66,26 @@ XRfbp3 fbp2 fbp3 vss rppd w=4u l=120u
 XRfbp4 fbp3 fbp4 vss rppd w=4u l=120u
 XRfbp5 fbp4 fbp5 vss rppd w=4u l=120u
 XRfbp6 fbp5 fbp6 vss rppd w=4u l=120u
-XRfbp7 fbp6 outn vss rppd w=4u l=120u
+XRfbp7 fbp6 outnf vss rppd w=4u l=120u
+* loop probes at the output ends of Rfb (0 V, wires except in stb_out): the driver's
+* CM loop runs through its CMFB and through Rfb to its own inputs, and both are opened
+Vlpd3 outn outnf dc 0
 XRfbn1 dn fbn1 vss rppd w=4u l=120u
 XRfbn2 fbn1 fbn2 vss rppd w=4u l=120u
 XRfbn3 fbn2 fbn3 vss rppd w=4u l=120u
 XRfbn4 fbn3 fbn4 vss rppd w=4u l=120u
 XRfbn5 fbn4 fbn5 vss rppd w=4u l=120u
 XRfbn6 fbn5 fbn6 vss rppd w=4u l=120u
-XRfbn7 fbn6 outp vss rppd w=4u l=120u
-* driver OTA: dp drives inn (outn falls as dp rises; Rfb from outn back to dp).
-* Feedback factor 1/8, so Cc is 0.25 pF (cw = 13u): GBW near 30 MHz over 8.
+XRfbn7 fbn6 outpf vss rppd w=4u l=120u
+Vlpd4 outp outpf dc 0
+* driver OTA: dp drives inp, so outn falls as dp rises; Rfb from outn back to dp.
+* Feedback factor 1/8: cg_drv's Cc is 0.1 pF, for a GBW near 8 x 10 MHz.
 Vlpd1 dp dpf dc 0
 Vlpd2 dn dnf dc 0
-Xdrv vdd vss dnf dpf outp outn gdp gdn vcm ib3 cg_ota2 cw=13u rzl=6u
+* its CM loop (CMFB plus the Rfb path to its own inputs) had a loop gain near 800 and
+* crossed at 37 MHz with no margin: cg_drv's CM-sense attenuator scales it by 1/6
+* (docs/notes/out-cm-loops.md)
+Xdrv vdd vss dpf dnf outp outn vcm ib3 cg_drv
 * wire estimates: summing nodes and TIA outputs about 100 um each
 Cw_iop iop vss 10f
 Cw_ion ion vss 10f

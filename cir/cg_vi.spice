@@ -36,6 +36,9 @@ XMtn in pd sn vdd sg13_lv_pmos w=10u l=1u m=20 as=3.4p ad=3.4p ps=20.68u pd=20.6
 Vlpc1 ip ipc dc 0
 Vlpc2 in inc dc 0
 Xcm vdd vss ipc inc vt cmg ibc cg_cmamp
+* dominant pole of the ip/in CM loop: 5 pF (58u x 58u) on the tail gates; without it the
+* loop crossed near 55 MHz with no margin (stb_att, docs/notes/vi-cm-loop.md)
+XCcg cmg vss cap_cmim w=58u l=58u
 * 5 uA for the CM amplifier, from the PMOS diode
 XRpc vdd sc vss rppd w=1u l=52u
 XMpc ibc pd sc vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u

@@ -33,8 +33,6 @@ def phase_margin(freq, t):
     mag = np.abs(t)
     if mag[0] < 1:
         return 180.0, 0.0
-    ph = np.unwrap(np.angle(t))
-    ph = ph - 2 * np.pi * np.round(ph[0] / (2 * np.pi))
     idx = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
     if len(idx) == 0:
         raise MeasError("loop gain stays above 1 up to %.3g Hz" % freq[-1])
@@ -42,8 +40,14 @@ def phase_margin(freq, t):
     lf, lm = np.log(freq[i:i + 2]), np.log(mag[i:i + 2])
     w = (0 - lm[0]) / (lm[1] - lm[0])
     ugf = math.exp(lf[0] + w * (lf[1] - lf[0]))
-    phase = ph[i] + w * (ph[i + 1] - ph[i])
-    return 180.0 + math.degrees(phase), ugf
+    # phase at the crossover, interpolated between the two bracketing points on
+    # the short way round, then read in (-270, +90] deg: a loop that has lost
+    # more than 270 deg is taken as having crossed -180 (negative margin)
+    a0, a1 = np.angle(t[i]), np.angle(t[i + 1])
+    d = (a1 - a0 + np.pi) % (2 * np.pi) - np.pi
+    phase = math.degrees(a0 + w * d)
+    phase = (phase - 90.0) % 360.0 - 270.0
+    return 180.0 + phase, ugf
 
 
 def loops(plots):

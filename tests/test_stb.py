@@ -68,3 +68,25 @@ def test_script_fails_on_truncated(tmp_path):
     raw = plot_bytes("AC Analysis", {"frequency": F.astype(complex), "t_a": two_pole(1000, 1e4, 1e7)})
     (tmp_path / "stb.raw").write_bytes(raw[:-100])
     assert main([str(tmp_path)]) == 1
+
+
+def test_three_pole_past_180():
+    """Three coincident poles at 1 MHz with A0 = 100: the phase passes -180 before |T| = 1, so the margin is negative."""
+    s = 1j * F
+    t = 100 / (1 + s / 1e6) ** 3
+    pm, ugf = phase_margin(F, t)
+    ff = np.logspace(6, 8, 200001)
+    tt = 100 / (1 + 1j * ff / 1e6) ** 3
+    k = np.argmin(abs(abs(tt) - 1))
+    exact = 180 + math.degrees(np.angle(tt[k])) - (360 if math.degrees(np.angle(tt[k])) > 90 else 0)
+    assert pm == pytest.approx(exact, abs=1.0) and pm < 0
+
+
+def test_hump_below_crossover_does_not_wrap():
+    """A resonance well below the crossover that swings the phase must not add 360 deg to the margin."""
+    s = 1j * F
+    w0 = 2e5
+    res = (1 + s / (w0 * 3) + (s / w0) ** 2) / (1 + s / (w0 * 30) + (s / w0) ** 2)
+    t = 120 * res / (1 + s / 2e6)
+    pm, _ = phase_margin(F, t)
+    assert 80 < pm < 100

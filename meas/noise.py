@@ -1,0 +1,67 @@
+"""Post script of the noise bench: input-referred density and contributions by device group.
+
+Reads DIR/noise.raw, the noise1 plot of a one-point .noise run with a summary, holding
+inoise_spectrum, onoise_spectrum and one onoise_<device> vector per noisy device. Prints
+vn_nv (input-referred density in nV/rtHz, judged), then for each group (the block a device
+sits in, from its hierarchical name) its share of the output noise power in per cent and its
+input-referred density (vn_GROUP_nv = sqrt(group power) / gain). Fails if the groups do not
+add up to the total within 1 %.
+"""
+import math
+import re
+import sys
+
+import numpy as np
+
+from meas import MeasError, cli
+from meas.raw import vector
+
+GROUPS = [("vi", "xvi."), ("att", "xatt."), ("ctrl", "xctrl."), ("out_tia", "xout.xtia."),
+          ("out_drv", "xout.xdrv."), ("out_cm", "xout.xcm"), ("out_rf", "xout.xrf"),
+          ("out_r", "xout.xr"), ("out", "xout."), ("bias", "xbias."), ("source", "")]
+
+
+def group_of(name):
+    """The group of a device's onoise vector name (the first GROUPS key its name holds)."""
+    for key, tag in GROUPS:
+        if tag and tag in name:
+            return key
+    return "source"
+
+
+def figures(plot):
+    """vn_nv and the per-group figures from a noise1 plot with per-device vectors."""
+    vin = float(vector(plot, "inoise_spectrum")[0])
+    vout = float(vector(plot, "onoise_spectrum")[0])
+    if vin <= 0 or vout <= 0:
+        raise MeasError("noise densities must be positive")
+    gain = vout / vin
+    dev = [n for n in plot.variables if n.startswith("onoise_") and n != "onoise_spectrum"
+           and not re.search(r"_(1overf|thermal|shot|id|rd|rs|rg|flicker|igs|igd|igb|igcs|igcd|ig|c|b)$", n)]
+    if not dev:
+        raise MeasError("no per-device noise vectors: run .noise with a summary point")
+    power = {}
+    for n in dev:
+        power.setdefault(group_of(n), 0.0)
+        power[group_of(n)] += float(plot.data[n][0]) ** 2
+    total = sum(power.values())
+    if abs(total - vout ** 2) > 0.01 * vout ** 2:
+        raise MeasError("device contributions (%.4g V2/Hz) do not add up to the output noise (%.4g)"
+                        % (total, vout ** 2))
+    out = {"vn_nv": vin * 1e9}
+    for key, _ in GROUPS:
+        if key in power:
+            out["share_%s_pct" % key] = 100 * power[key] / total
+            out["vn_%s_nv" % key] = math.sqrt(power[key]) / gain * 1e9
+    return out
+
+
+def main(argv=None):
+    """Script entry: read DIR/noise.raw and print its figures; returns the exit code."""
+    parser = cli.parser("noise", "input-referred noise and its contributions")
+    return cli.run("noise", parser, argv, ["inoise_spectrum", "onoise_spectrum"],
+                   lambda plot, args: figures(plot))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -15,3 +15,5 @@ ff_hot and ss/-40 C/res bcs, gsel 0 and 1; the same kick decays at tt, ss_cold
 and ff_hot.
 Cost: ~66 pF of cap_cmim (about 44,000 um2 of MIM, which can lie over the devices).
 Run: stb_ctrl (signoff sim) at the four corners and the crossing; xtran kick by hand.
+
+Update: the A3/A4 capacitors were later raised to 38 and 40 pF (ctrl-loops-coupled.md).

@@ -22,3 +22,7 @@ stays near 0.4 V. At ff_hot A and B both sit ~1.6 mV above vtp/vtm: Vds is right
 but the replica channel centre is 1.6 mV above vt (x_err 2.7% at ff_hot). Needs
 more stage-1 gain in A3 or a pass-gate level that follows the mirror.
 Run: ctrl_x at tt, ss_cold, ss_hot, ff_hot (diag lines in its log).
+
+Update (after the per-finger width fix of the kit models): the A4 offset-cancelling
+choice above is gone; both second stages now sit at their mirror's level and the
+"still open" A3 pass-gate item is fixed by an NMOS sink (ctrl-a3-second-stage-level.md).

@@ -13,3 +13,11 @@ Not fixed in this block: the error scales with Vds0 squared. Vds0 = 21 mV
 (Rb = Ru/2, Rc = 12 Ru, same x) would cut it to ~0.4% (0.8% ff_hot) but double
 the weight of the sensing offsets (0.15 mV -> 0.7% of x). That trade belongs to
 the plan (D4), so it is left to the plan.
+
+Update (current revision, vt = vdd - 0.25 V, 5-unit replica, offsets fixed): at x = 0.15
+the replica reads +1.51 % tt, +2.44 % ss_cold, +1.29 % ss_hot, +1.23 % ff_hot, +1.77 %
+ss/-40 C/res bcs above the test cell; at x = 0.88 +0.09, +0.04, +0.02, +0.27, +0.01 %.
+It is now the whole of x_err_pct at vc = 0.15: 1.39 % tt, 2.46 % ss_cold, 1.39 % ss_hot,
+0.72 % ff_hot, 1.82 % crossing; x is within 1 % from vc = 0.20 V (tt, ss_hot), 0.25 V
+(crossing) and 0.30 V (ss_cold), and over the whole range at ff_hot. Still open (D4).
+Run: ctrl_x at the four corners and the crossing (schematic).

@@ -12,3 +12,7 @@ either of which takes a large share of the pair's signal current, and low-Vgs
 NMOS loads near vss are in weak inversion with gm close to the pair's.
 Next: larger bottom mirror (or a mismatch run first, seeds fixed), and a closer
 look at a resistor-loaded preamplifier in front of the folded cascode.
+
+Update: the A3/A4 bottom mirrors are now 3/48 (144 um2); in strong inversion the
+mirror's input-referred share goes as 1/L (sigma(Vth) x gm), so the 0.17 mV estimate
+stands to first order. Not re-estimated from a mismatch run.
