@@ -18,14 +18,14 @@ XMa1 fx a ta vss sg13_lv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMa2 fy ref ta vss sg13_lv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMb1 fx b tb vss sg13_lv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMb2 fy ref tb vss sg13_lv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* PMOS bias: diode at 5 uA; fold sources 10 uA (m=2) = 5 pairs + 5 fold
+* PMOS bias: diode at 5 uA; fold sources 10 uA (2 fingers of its unit) = 5 pairs + 5 fold
 XMbp vbp ib vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Mpb sits at the fold nodes' Vsd through Mpbc (gate vbpc), so the sources
 * that copy it match its current (low-voltage cascode mirror)
 XMpb npb vbp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMpbc vbp vbpc npb vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMpx fx vbp vdd vdd sg13_lv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMpy fy vbp vdd vdd sg13_lv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMpx fx vbp vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=40u pd=40u
+XMpy fy vbp vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=40u pd=40u
 * cascode gate vbpc: vdd - 5uA*47k - Vsg, as in cg_ota2 (fold nodes at vdd - 0.23 V)
 XMbc vbpc ib vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRpc vdd npc vss rppd w=1u l=180u

@@ -1,6 +1,6 @@
 * cg_drv: the output driver's OTA (gain Go = 7 around it in cg_out), into
 * 1 pF per side at an output level vcm = 0.60 V. It is cg_ota2's circuit with
-* three differences, each for the driver's loops: Cc = 0.1 pF (8u x 8u), since
+* three differences, each for the driver's loops: Cc = 0.12 pF (9u x 9u), since
 * its feedback factor is 1/8; a CM-sense attenuator (below) that cuts its CM
 * loop gain; and no exposed sink gates. In the attenuator and the TIA an outer
 * CM loop trims cg_ota2's reference, so the attenuator must not be there (it
@@ -28,9 +28,9 @@ XMb1 vbp ib vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * that copy it match its current (low-voltage cascode mirror)
 XMpb npb vbp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMpbc vbp vbpc npb vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* m=4 of Mpb: 20 uA = 10 pair + 5 CMFB + 5 fold, Vdsat under the 0.15 V left above f1
-XM3 f1 vbp vdd vdd sg13_lv_pmos w=10u l=2u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM4 f2 vbp vdd vdd sg13_lv_pmos w=10u l=2u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 4 fingers of Mpb's unit (one device, its mismatch that of its whole area): 20 uA = 10 pair + 5 CMFB + 5 fold, Vdsat under the 0.15 V left above f1
+XM3 f1 vbp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
+XM4 f2 vbp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
 * cascode gate: vbpc = vdd - 5uA*47k - Vsg(Mpc); Mpc has M3c's current density, so f1 = vdd - 0.23 V (M3 saturated)
 XMb2 vbpc ib vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRpc vdd npc vss rppd w=1u l=180u
@@ -55,21 +55,21 @@ XMsp outp gp vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMsn outn gn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRlp vdd outp vss rppd w=1u l=36u
 XRln vdd outn vss rppd w=1u l=36u
-* compensation: Cc 0.1 pF (8u x 8u) from each output to its fold node f1/f2
+* compensation: Cc 0.12 pF (9u x 9u) from each output to its fold node f1/f2
 * (indirect, as in cg_ota2); with Go = 7 around it the loop crosses near 15 MHz
-XCcp outp f1 cap_cmim w=8u l=8u
-XCcn outn f2 cap_cmim w=8u l=8u
+XCcp outp f1 cap_cmim w=9u l=9u
+XCcn outn f2 cap_cmim w=9u l=9u
 * CMFB: output average through 2 x 100 kOhm rhigh (a 0.14 uA load per 28 mV of DM swing)
 * loop probes (0 V, wires except in the stb benches, which put their AC there)
 Vlpcm1 outp outpc dc 0
 Vlpcm2 outn outnc dc 0
 XRcp outpc cms vss rhigh w=1u l=74u
 XRcn outnc cms vss rhigh w=1u l=74u
-* CM-sense attenuator: rhigh 1u x 18.4u (25 kOhm) from cms to vcmref scales the CM loop
-* gain by 25k/(25k + 50k) and leaves the CM operating point where it is (cms = vcmref
+* CM-sense attenuator: rhigh 1u x 7.4u (10 kOhm) from cms to vcmref scales the CM loop
+* gain by 10k/(10k + 50k) and leaves the CM operating point where it is (cms = vcmref
 * only when the output CM is vcmref). The driver's CM loop needs it (cg_out); in the
 * attenuator and the TIA the outer CM loops hold the level and the inner loop is weak anyway.
-XRca cms vcmref vss rhigh w=1u l=18.4u
+XRca cms vcmref vss rhigh w=1u l=7.4u
 * CMFB pair: the vcmref side is split in two halves that draw from the
 * folding nodes f1/f2 (near vdd - 0.23 V, so the pair keeps
 * 0.4 V of Vds); the sensing side returns to vdd. Output CM high -> less drawn

@@ -27,9 +27,9 @@ XMb1 vbp ib vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * that copy it match its current (low-voltage cascode mirror)
 XMpb npb vbp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMpbc vbp vbpc npb vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* m=4 of Mpb: 20 uA = 10 pair + 5 CMFB + 5 fold, Vdsat under the 0.15 V left above f1
-XM3 f1 vbp vdd vdd sg13_lv_pmos w=10u l=2u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM4 f2 vbp vdd vdd sg13_lv_pmos w=10u l=2u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 4 fingers of Mpb's unit (one device, its mismatch that of its whole area): 20 uA = 10 pair + 5 CMFB + 5 fold, Vdsat under the 0.15 V left above f1
+XM3 f1 vbp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
+XM4 f2 vbp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
 * cascode gate: vbpc = vdd - 5uA*47k - Vsg(Mpc); Mpc has M3c's current density, so f1 = vdd - 0.23 V (M3 saturated)
 XMb2 vbpc ib vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRpc vdd npc vss rppd w=1u l=180u

@@ -29,8 +29,8 @@ Xcm vdd vss iopc ionc vt cmg ib2 cg_cmamp
 * RF from iop to tn and from ion to tp closes the loop with negative feedback
 Vlpt1 iop iopf dc 0
 Vlpt2 ion ionf dc 0
-* TIA compensation cw = 26u (0.99 pF): 22u left the TIA DM loop 38 deg at gsel 0
-Xtia vdd vss iopf ionf tp tn gtp gtn vr ib1 cg_ota2 cw=26u
+* TIA compensation cw = 30u (1.3 pF): 22u left the TIA DM loop 38 deg at gsel 0, 26u 56 deg
+Xtia vdd vss iopf ionf tp tn gtp gtn vr ib1 cg_ota2 cw=30u
 * TIA output CM loop (case 2 of the second review): tp/tn average above vt -> vr down
 Vlpo1 tp tpc dc 0
 Vlpo2 tn tnc dc 0
@@ -79,7 +79,7 @@ XRfbn6 fbn5 fbn6 vss rppd w=4u l=120u
 XRfbn7 fbn6 outpf vss rppd w=4u l=120u
 Vlpd4 outp outpf dc 0
 * driver OTA: dp drives inp, so outn falls as dp rises; Rfb from outn back to dp.
-* Feedback factor 1/8: cg_drv's Cc is 0.1 pF, for a GBW near 8 x 10 MHz.
+* Feedback factor 1/8: cg_drv's Cc is 0.12 pF, for a GBW near 8 x 10 MHz.
 Vlpd1 dp dpf dc 0
 Vlpd2 dn dnf dc 0
 * its CM loop (CMFB plus the Rfb path to its own inputs) had a loop gain near 800 and

@@ -18,8 +18,8 @@ XRS3 rs2 s2 vss rppd w=4u l=20u
 * input trough at ss_cold; gates from the CM loop
 XMt1 s1 cmg vss vss sg13_lv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
 XMt2 s2 cmg vss vss sg13_lv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
-* tops: degenerated PMOS current sources, 100 uA each (m=20 of a 5 uA diode
-* unit): high output resistance, so all of i goes into the attenuator network
+* tops: degenerated PMOS current sources, 100 uA each (20 fingers of the 5 uA diode's
+* 10u/1u unit; one 200u device, not m=20, so that its mismatch is that of its whole area): high output resistance, so all of i goes into the attenuator network
 * (a resistor top would take a share that changes with x). 10u/1u units in weak
 * inversion keep Vdsat near 0.08 V; 700 Ohm of rppd (1/20 of the diode's 14 kOhm)
 * drops 0.07 V and lowers their noise gm: 0.15 V of the 0.19 V from vdd to vt.
@@ -28,9 +28,9 @@ XMbn pd ib vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRpd vdd sd vss rppd w=1u l=52u
 XMpd pd pd sd vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XRdp vdd sp vss rppd w=20u l=52u
-XMtp ip pd sp vdd sg13_lv_pmos w=10u l=1u m=20 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMtp ip pd sp vdd sg13_lv_pmos w=200u l=1u ng=20 as=68p ad=68p ps=400u pd=400u
 XRdn vdd sn vss rppd w=20u l=52u
-XMtn in pd sn vdd sg13_lv_pmos w=10u l=1u m=20 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMtn in pd sn vdd sg13_lv_pmos w=200u l=1u ng=20 as=68p ad=68p ps=400u pd=400u
 * ip/in CM loop: cmg rises when the ip/in average rises above vt
 * loop probes at the CM amplifier's inputs (0 V, wires except in stb_att)
 Vlpc1 ip ipc dc 0

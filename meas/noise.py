@@ -8,7 +8,6 @@ input-referred density (vn_GROUP_nv = sqrt(group power) / gain). Fails if the gr
 add up to the total within 1 %.
 """
 import math
-import re
 import sys
 
 import numpy as np
@@ -36,8 +35,10 @@ def figures(plot):
     if vin <= 0 or vout <= 0:
         raise MeasError("noise densities must be positive")
     gain = vout / vin
-    dev = [n for n in plot.variables if n.startswith("onoise_") and n != "onoise_spectrum"
-           and not re.search(r"_(1overf|thermal|shot|id|rd|rs|rg|flicker|igs|igd|igb|igcs|igcd|ig|c|b)$", n)]
+    names = set(n for n in plot.variables if n.startswith("onoise_") and n != "onoise_spectrum")
+    # a device's total is a name none of whose '_'-prefixes is itself a name; longer
+    # names are that device's noise sources (flicker, thermal, gate, junctions...)
+    dev = [n for n in names if not any(n[:i] in names for i in range(len(n)) if n[i] == "_")]
     if not dev:
         raise MeasError("no per-device noise vectors: run .noise with a summary point")
     power = {}
