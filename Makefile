@@ -3,7 +3,7 @@
 PY ?= python3
 CFG = signoff/cusp-gain.toml
 
-.PHONY: gainlaw test check plots mismatch-gainlaw crossings clean
+.PHONY: gainlaw test check mismatch-gainlaw clean
 
 # the main job: the gain law of the whole circuit at typical, and its plot
 gainlaw:
@@ -23,8 +23,8 @@ check: test
 # second review, case 4: the gain law under the 30 fixed mismatch seeds at tt
 # (long; results are recorded in docs/runs/gainlaw-mismatch.md by meas.record_mismatch)
 mismatch-gainlaw:
-	signoff sim $(CFG) gainlaw --corner tt --samples 30 | tee build/gainlaw-mismatch.log
-	$(PY) -m meas.record_mismatch build/gainlaw-mismatch.log docs/runs/gainlaw-mismatch.md
+	signoff sim $(CFG) gainlaw --corner tt --samples 30
+	$(PY) -m meas.record_mismatch build/signoff/cusp-gain.sim.gainlaw/spec/gainlaw docs/runs/gainlaw-mismatch.md
 
 clean:
 	rm -rf build

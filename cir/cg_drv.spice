@@ -1,6 +1,6 @@
 * cg_drv: the output driver's OTA (gain Go = 7 around it in cg_out), into
 * 1 pF per side at an output level vcm = 0.60 V. It is cg_ota2's circuit with
-* three differences, each for the driver's loops: Cc = 0.12 pF (9u x 9u), since
+* three differences, each for the driver's loops: Cc = 0.34 pF (15u x 15u), since
 * its feedback factor is 1/8; a CM-sense attenuator (below) that cuts its CM
 * loop gain; and no exposed sink gates. In the attenuator and the TIA an outer
 * CM loop trims cg_ota2's reference, so the attenuator must not be there (it
@@ -18,10 +18,11 @@
 XMb0 ib ib vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * tail 20 uA (m=4 of the ib diode's unit; bias mirrors share one draw): the pair runs 10 uA a side
 XM5 tail ib vss vss sg13_lv_nmos w=8u l=8u m=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* pair 4u/2u: strong inversion, gm near 0.1 mS so that GBW = gm/Cc stays near 14 MHz
-* below the output pole; sigma(Vos) about 1.4 mV (Avt 3.9 mV um / sqrt(8 um2))
-XM1 f1 inp tail vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM2 f2 inn tail vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* pair 40u/1u (4 fingers): weak inversion, gm near 0.27 mS at 10 uA, for noise (the
+* attenuator OTA's input noise reaches the input about 1:1 at gsel 1; 4u/2u gave 97 nV
+* of the 128 nV at tt, docs/notes/noise.md); sigma(Vos) about 0.6 mV (40 um2)
+XM1 f1 inp tail vss sg13_lv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
+XM2 f2 inn tail vss sg13_lv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
 * PMOS bias diode vbp (5 uA) and the folding sources
 XMb1 vbp ib vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * Mpb sits at the fold nodes' Vsd through Mpbc (gate vbpc), so the sources
@@ -55,10 +56,10 @@ XMsp outp gp vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMsn outn gn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRlp vdd outp vss rppd w=1u l=36u
 XRln vdd outn vss rppd w=1u l=36u
-* compensation: Cc 0.12 pF (9u x 9u) from each output to its fold node f1/f2
+* compensation: Cc 0.34 pF (15u x 15u) from each output to its fold node f1/f2
 * (indirect, as in cg_ota2); with Go = 7 around it the loop crosses near 15 MHz
-XCcp outp f1 cap_cmim w=9u l=9u
-XCcn outn f2 cap_cmim w=9u l=9u
+XCcp outp f1 cap_cmim w=15u l=15u
+XCcn outn f2 cap_cmim w=15u l=15u
 * CMFB: output average through 2 x 100 kOhm rhigh (a 0.14 uA load per 28 mV of DM swing)
 * loop probes (0 V, wires except in the stb benches, which put their AC there)
 Vlpcm1 outp outpc dc 0

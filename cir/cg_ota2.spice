@@ -10,17 +10,18 @@
 * Sign: outp follows inp (non-inverting on the same side).
 * Parameter cw (side of the compensation cap) sets the compensation per use.
 * ib: 5 uA sourced in by cg_bias. Current at tt: about 115 uA.
-.subckt cg_ota2 vdd vss inp inn outp outn gp gn vcmref ib cw=22u
+.subckt cg_ota2 vdd vss inp inn outp outn gp gn vcmref ib cw=40u
 * bias: ib diode; 5 uA unit 8u/8u: W/L = 1, and L = 8u keeps the mirrors within about 2 %
 * over the 0.2-0.5 V spread of their drain voltages (2u/2u units put the CMFB 44 mV off,
 * docs/notes/ota2-cm-offset.md)
 XMb0 ib ib vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * tail 20 uA (m=4 of the ib diode's unit; bias mirrors share one draw): the pair runs 10 uA a side
 XM5 tail ib vss vss sg13_lv_nmos w=8u l=8u m=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* pair 4u/2u: strong inversion, gm near 0.1 mS so that GBW = gm/Cc stays near 14 MHz
-* below the output pole; sigma(Vos) about 1.4 mV (Avt 3.9 mV um / sqrt(8 um2))
-XM1 f1 inp tail vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM2 f2 inn tail vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* pair 40u/1u (4 fingers): weak inversion, gm near 0.27 mS at 10 uA, for noise (the
+* attenuator OTA's input noise reaches the input about 1:1 at gsel 1; 4u/2u gave 97 nV
+* of the 128 nV at tt, docs/notes/noise.md); sigma(Vos) about 0.6 mV (40 um2)
+XM1 f1 inp tail vss sg13_lv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
+XM2 f2 inn tail vss sg13_lv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
 * PMOS bias diode vbp (5 uA) and the folding sources
 XMb1 vbp ib vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * Mpb sits at the fold nodes' Vsd through Mpbc (gate vbpc), so the sources
@@ -58,7 +59,8 @@ XRln vdd outn vss rppd w=1u l=36u
 * through the cascode, whose source is a low-impedance node): no RHP zero and a
 * higher second pole than plain Miller (plain Miller with Rz gave 6.6 MHz at
 * 64 deg into 1.5 pF; this gives about 27 MHz at 64 deg with the same load,
-* docs/notes/ota2-bandwidth.md). Cc = cw x cw of cap_cmim; default 22u (0.73 pF).
+* docs/notes/ota2-bandwidth.md). Cc = cw x cw of cap_cmim; default 40u (2.4 pF), scaled
+* with the pair's gm (it was 22u with a 4u/2u pair).
 XCcp outp f1 cap_cmim w={cw} l={cw}
 XCcn outn f2 cap_cmim w={cw} l={cw}
 * CMFB: output average through 2 x 100 kOhm rhigh (a 0.14 uA load per 28 mV of DM swing)

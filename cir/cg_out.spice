@@ -25,20 +25,23 @@ XMtn ion cmg vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Vlps1 iop iopc dc 0
 Vlps2 ion ionc dc 0
 Xcm vdd vss iopc ionc vt cmg ib2 cg_cmamp
+* dominant pole of the summing-node CM loop: 2 pF (36u x 36u) on the trim gates
+XCcg cmg vss cap_cmim w=36u l=36u
 * TIA: iop drives inp, so tn (outn) falls as iop rises (outp - outn = A (inp - inn));
 * RF from iop to tn and from ion to tp closes the loop with negative feedback
 Vlpt1 iop iopf dc 0
 Vlpt2 ion ionf dc 0
-* TIA compensation cw = 30u (1.3 pF): 22u left the TIA DM loop 38 deg at gsel 0, 26u 56 deg
-Xtia vdd vss iopf ionf tp tn gtp gtn vr ib1 cg_ota2 cw=30u
+* TIA compensation cw = 49u (3.6 pF), scaled with the pair's gm as the attenuator's (with
+* the old 4u/2u pair: 22u left the TIA DM loop 38 deg at gsel 0, 26u 56 deg)
+Xtia vdd vss iopf ionf tp tn gtp gtn vr ib1 cg_ota2 cw=49u
 * TIA output CM loop (case 2 of the second review): tp/tn average above vt -> vr down
 Vlpo1 tp tpc dc 0
 Vlpo2 tn tnc dc 0
 Xcmt vdd vss tpc tnc vt cmo ib4 cg_cmamp
-* level shift and dominant pole as in cg_att: 4.5 uA x 44 kOhm, 10 pF
+* level shift and dominant pole as in cg_att: 4.5 uA x 44 kOhm, 25 pF
 XMls vr cmo vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRls vdd vr vss rppd w=1u l=170u
-XCcm cmo vss cap_cmim w=82u l=82u
+XCcm cmo vss cap_cmim w=130u l=130u
 XRFp1 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFp2 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFp3 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
@@ -79,7 +82,7 @@ XRfbn6 fbn5 fbn6 vss rppd w=4u l=120u
 XRfbn7 fbn6 outpf vss rppd w=4u l=120u
 Vlpd4 outp outpf dc 0
 * driver OTA: dp drives inp, so outn falls as dp rises; Rfb from outn back to dp.
-* Feedback factor 1/8: cg_drv's Cc is 0.12 pF, for a GBW near 8 x 10 MHz.
+* Feedback factor 1/8: cg_drv's Cc is 0.34 pF, for a GBW near 8 x 10 MHz.
 Vlpd1 dp dpf dc 0
 Vlpd2 dn dnf dc 0
 * its CM loop (CMFB plus the Rfb path to its own inputs) had a loop gain near 800 and

@@ -1,5 +1,11 @@
 # Headroom at the plan's levels, from the kit (design-review finding D6)
 
+**Decision taken from this table** (the first block cuts, drafted at vdd - 0.20 V, were
+re-levelled to it before any corner was tuned): the cell level
+is vt = vdd - 0.25 V (cg_ctrl: Ra = 11 Ru over Rb = 1 Ru, I_v = vref/4/(6 Ru), so
+vdd - vt = 12/6 x vref/4 = 0.25 V, a ratio), and R1 and the replica are 5 triode
+units (W/L 30), RF 9 units (kF = 5/9). The cell polarity (PMOS, well at vt) stands.
+
 All figures are **schematic**: ngspice operating points of the kit's own sg13_lv models
 (PSP). Each device is a one-device fixture at a level of the plan. The run:
 `bench/headroom.sp` under `signoff sim CONFIG headroom --corner C` for C = ss_cold, ss_hot,
