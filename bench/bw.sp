@@ -3,6 +3,7 @@ cusp-gain bw: differential response at maximum gain (gsel 1) into 1 pF per side
 .param gsel=1
 .include top.inc
 .include dut.inc
+.include opguess.inc
 Vdd vdd 0 {vdd}
 Vsig inps inns dc 0 ac 1
 .control

@@ -6,6 +6,7 @@ cusp-gain celldc: DC current in every triode cell at the whole circuit's operati
 .include nominal.inc
 .include top.inc
 .include dut.inc
+.include opguess.inc
 Vdd vdd 0 {vdd}
 Vsig inps inns dc 0
 .control

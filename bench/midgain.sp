@@ -3,6 +3,7 @@ cusp-gain midgain: differential gain at 100 kHz at the centre of the window (gse
 .param gsel=0.5
 .include top.inc
 .include dut.inc
+.include opguess.inc
 Vdd vdd 0 {vdd}
 Vsig inps inns dc 0 ac 1
 .control

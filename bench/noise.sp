@@ -6,6 +6,7 @@ cusp-gain noise: input-referred noise density at 1 MHz, maximum gain (gsel 1)
 .param gsel=1
 .include top.inc
 .include dut.inc
+.include opguess.inc
 Vdd vdd 0 {vdd}
 Vsig inps inns dc 0 ac 1
 .control

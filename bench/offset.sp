@@ -6,6 +6,7 @@ cusp-gain offset: input-referred offset at maximum gain (gsel 1). The supply
 .param gsel=1
 .include top.inc
 .include dut.inc
+.include opguess.inc
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Vsig inps inns dc 0 ac 1
 .control

@@ -15,6 +15,7 @@ cusp-gain stb_out: loop gain and phase margin of every loop of the output stage
 .param gsel_here={gsel}
 .include top.inc
 .include dut.inc
+.include opguess.inc
 Vdd vdd 0 {vdd}
 Vsig inps inns dc 0
 .control

@@ -10,6 +10,7 @@ cusp-gain thd: 1 MHz tone at the lesser of 400 mVppd output or 400 mVppd input
 Xdut vdd 0 inp inn outp outn vc vref vcm cusp_gain
 Cl1 outp 0 1p
 Cl2 outn 0 1p
+.include opguess.inc
 Vdd vdd 0 {vdd}
 Vip inps 0 dc {vin_cm} ac 0.5 sin({vin_cm} 0 1meg)
 Vin inns 0 dc {vin_cm} ac 0.5 180 sin({vin_cm} 0 1meg 0 0 180)
