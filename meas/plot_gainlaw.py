@@ -1,4 +1,4 @@
-"""Plot of the gain law (gain against vc) from a gainlaw run folder, for the README.
+"""Plot of the gain law (gain against vc) from a gainlaw run folder, for the README (generated PNG).
 
 Usage: python3 -m meas.plot_gainlaw RUN_DIR OUT.png. Reads RUN_DIR/gainlaw.raw (vectors vc
 and gain), draws the gain in dB, the minimax line over the widest +-1 dB window and that
@@ -34,11 +34,11 @@ def main(argv=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(5.0, 3.2), dpi=100)
-    ax.plot(vc, g, "k.-", ms=3, lw=0.8, label="gain (schematic, tt)")
+    ax.plot(vc, g, "k.-", ms=3, lw=0.8, label="gain (schematic, tt, make gainlaw)")
     xs = vc[i0:i1 + 1]
     ax.plot(xs, a * xs + b, "r-", lw=1.0, label="minimax line, %.1f dB within +-1 dB" % rng)
     ax.set_xlabel("vc (V), vref = 0.5 V")
-    ax.set_ylabel("gain at 100 kHz (dB)")
+    ax.set_ylabel("differential gain (dB)")
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
