@@ -45,3 +45,18 @@ inputs 0.90 V DC through 50 Ohm per side; 1 pF per output. gsel 1, 0.5, 0 map
 to vc = 0.163, 0.50, 0.837 V (x = vc/(2 vref)). Corners: tt 1.20 V 27 C;
 ss_cold 1.08 V -40 C (res, cap wcs); ss_hot 1.08 V 85 C (wcs); ff_hot 1.32 V
 85 C (bcs).
+
+## Notes on the figures
+
+- Stability rows print one pm_deg per loop (stb_ctrl: replica, vt-side buffer,
+  both V-to-I loops; stb_att: attenuator DM, its OTA's own CMFB, the outer CM
+  loop, cg_vi's ip/in CM loop; stb_out: TIA DM, TIA CMFB, TIA output CM,
+  summing-node CM, driver DM, driver CM). A value of 180 deg is a loop whose gain
+  stays below 1 at every frequency (the inner CMFBs of the attenuator and TIA
+  OTAs, whose CM level the outer loops hold); meas/stb.py prints it so and says
+  so on its log.
+- gainlaw is the incremental differential gain from two DC sweeps of vc
+  (docs/notes/op-guess.md); func is the cycle-by-cycle gain of a 1 MHz tone in
+  a transient from power-up with a slow vc ramp.
+- The gain law under the 30 mismatch seeds: docs/runs/gainlaw-mismatch.md
+  (range 32.8-36.9 dB).
