@@ -40,9 +40,10 @@ Xcma vdd vss vgpc vgnc vt cmo ib2 cg_cmamp
 * 25 uS, so the shift's gain is about 1
 XMls vr cmo vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRls vdd vr vss rppd w=1u l=170u
-* dominant pole of the outer loop: 25 pF (130u x 130u cap_cmim) puts its crossover near
-* 0.9 MHz, below the OTA's own loops (10 pF left 50 deg once the OTA got its larger Cc)
-XCcm cmo vss cap_cmim w=130u l=130u
+* dominant pole of the outer loop: 35 pF (154u x 154u cap_cmim) puts its crossover below
+* 1 MHz, under the OTA's own loops (10 pF left 50 deg once the OTA got its larger Cc,
+* 25 pF 56 deg at ss_cold once its sinks ran at 31 uA)
+XCcm cmo vss cap_cmim w=154u l=154u
 * copies: the sinks' size (4u/2u), drains at the TIA summing nodes (Vds matched at vt)
 XMcp iop gp vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMcn ion gn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u

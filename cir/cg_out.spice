@@ -38,10 +38,10 @@ Xtia vdd vss iopf ionf tp tn gtp gtn vr ib1 cg_ota2 cw=49u
 Vlpo1 tp tpc dc 0
 Vlpo2 tn tnc dc 0
 Xcmt vdd vss tpc tnc vt cmo ib4 cg_cmamp
-* level shift and dominant pole as in cg_att: 4.5 uA x 44 kOhm, 25 pF
+* level shift and dominant pole as in cg_att: 4.5 uA x 44 kOhm, 35 pF
 XMls vr cmo vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRls vdd vr vss rppd w=1u l=170u
-XCcm cmo vss cap_cmim w=130u l=130u
+XCcm cmo vss cap_cmim w=154u l=154u
 XRFp1 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFp2 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFp3 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
