@@ -36,8 +36,8 @@ Xota vdd vss vgnf vgpf vgp vgn gp gn vr ib cg_ota2
 Vlpo1 vgp vgpc dc 0
 Vlpo2 vgn vgnc dc 0
 Xcma vdd vss vgpc vgnc vt cmo ib2 cg_cmamp
-* level shift 4.5 uA x 44 kOhm (rppd 1u x 170u) = 0.19 V: vr near vt; 1u/4u keeps gm near
-* 25 uS, so the shift's gain is about 1
+* level shift: 44 kOhm (rppd 1u x 170u) carries what the loop sets, about 5 uA for vr near
+* vt (a drop near 0.25 V); 1u/4u keeps gm near 25 uS, so the shift's gain is about 1
 XMls vr cmo vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRls vdd vr vss rppd w=1u l=170u
 * dominant pole of the outer loop: 35 pF (154u x 154u cap_cmim) puts its crossover below

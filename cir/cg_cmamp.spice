@@ -1,7 +1,7 @@
 * cg_cmamp: common-mode amplifier for the loops that hold a node pair at the
 * cell level vt (rule 2 of the plan): out = +A ((a + b)/2 - ref).
 * Two NMOS pairs (a vs ref, b vs ref) folded into PMOS cascodes, so the pairs
-* keep their Vds with inputs at vdd - 0.2 V; an NMOS mirror turns the fold
+* keep their Vds with inputs at vdd - 0.25 V; an NMOS mirror turns the fold
 * currents into one single-ended output at an NMOS-gate level (it drives the
 * gates of NMOS tails or trim sinks). Single stage: the load on out sets the
 * dominant pole. ib: 5 uA sourced in by cg_bias. Current at tt: about 35 uA.

@@ -48,10 +48,10 @@ XM8c gn vbnc n8 vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * cascode gate: a weak diode (1u/4u) at 5 uA sits a Vdsat or two above M7c's Vgs
 XMpbn vbnc vbp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMbnc vbnc vbnc vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* second stage: sinks at 20 uA, W/L = 2 so that gp sits near 0.5 V (room for the
-* cascoded loads below and the PMOS cascodes above); gm near 0.3 mS puts the
-* output pole near 30 MHz with 1.5 pF. Loads rppd 9.5 kOhm from vdd: 20 uA at an
-* output level vdd - 0.19 V, with the noise of a resistor, not of a PMOS source.
+* second stage: sinks of W/L = 2 (gp near 0.5-0.6 V, room for the cascoded loads below
+* and the PMOS cascodes above). Loads: 36 squares of 1u rppd (9.4 kOhm) from vdd; at
+* the output level vcm = 0.6 V they carry about 64 uA a side, whose gm drives the 1 pF
+* loads; a resistor's noise, not a PMOS source's.
 XMsp outp gp vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMsn outn gn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRlp vdd outp vss rppd w=1u l=36u

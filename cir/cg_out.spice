@@ -5,7 +5,7 @@
 * the cancel current, so no DC flows in any RF cell (rule 2, D7, and the
 * second review's case 2). The attenuator copies sink (Isink + ia) from the
 * summing nodes; rppd strips from vdd supply slightly more, and NMOS trim sinks
-* take the rest. Driver: cg_ota2 with Rin = 6 Ru and Rfb = 42 Ru, Go = 7 (D1:
+* take the rest. Driver: cg_drv with Rin = 6 Ru and Rfb = 42 Ru, Go = 7 (D1:
 * the RF cells see a seventh of the output swing), CMFB to vcm, 1 pF per side
 * in the bench. A = 2 Go (RF/RS)(1 - x)/(1 + x) = 2 x 7 x (5/9)/3 (1/x)(1 - x)/(1 + x) = 2.59 (1/x)(1 - x)/(1 + x).
 * The TIA OTA's CM reference vr is set by an outer loop (cg_cmamp on tp/tn
@@ -13,11 +13,12 @@
 * amplifier's offset. ib1: TIA OTA, ib2: summing-node CM amplifier, ib3:
 * driver, ib4: TIA output CM amplifier; 5 uA each from cg_bias.
 .subckt cg_out vdd vss iop ion outp outn vg vt vcm ib1 ib2 ib3 ib4
-* cancel: one 4u x 100u rppd strip (5 Ru, 6.5 kOhm): about 29 uA at vdd - vt = 0.19 V,
-* some 40 % above the copies' 20 uA, so that the trim sinks always conduct
+* cancel: one 4u x 100u rppd strip (5 Ru, 6.5 kOhm): about 38 uA at vdd - vt = 0.25 V,
+* some 25 % above the copies' 31 uA (the attenuator OTA's sinks), so that the trim sinks
+* always conduct
 XRcap vdd iop vss rppd w=4u l=100u
 XRcan vdd ion vss rppd w=4u l=100u
-* trim sinks about 8 uA, 4u/4u: low gm (low noise), gates from the CM loop
+* trim sinks about 7 uA, 4u/4u: low gm (low noise), gates from the CM loop
 XMtp iop cmg vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMtn ion cmg vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * summing-node CM loop: cmg rises when the iop/ion average rises above vt
@@ -38,7 +39,7 @@ Xtia vdd vss iopf ionf tp tn gtp gtn vr ib1 cg_ota2 cw=49u
 Vlpo1 tp tpc dc 0
 Vlpo2 tn tnc dc 0
 Xcmt vdd vss tpc tnc vt cmo ib4 cg_cmamp
-* level shift and dominant pole as in cg_att: 4.5 uA x 44 kOhm, 35 pF
+* level shift and dominant pole as in cg_att: 44 kOhm, about 5 uA, 35 pF
 XMls vr cmo vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRls vdd vr vss rppd w=1u l=170u
 XCcm cmo vss cap_cmim w=154u l=154u

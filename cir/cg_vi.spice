@@ -22,7 +22,7 @@ XMt2 s2 cmg vss vss sg13_lv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
 * 10u/1u unit; one 200u device, not m=20, so that its mismatch is that of its whole area): high output resistance, so all of i goes into the attenuator network
 * (a resistor top would take a share that changes with x). 10u/1u units in weak
 * inversion keep Vdsat near 0.08 V; 700 Ohm of rppd (1/20 of the diode's 14 kOhm)
-* drops 0.07 V and lowers their noise gm: 0.15 V of the 0.19 V from vdd to vt.
+* drops 0.07 V and lowers their noise gm: 0.15 V of the 0.25 V from vdd to vt.
 XMbd ib ib vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbn pd ib vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRpd vdd sd vss rppd w=1u l=52u
