@@ -52,6 +52,8 @@ XRFp6 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFp7 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFp8 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFp9 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFp10 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFp11 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFn1 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFn2 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFn3 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
@@ -61,26 +63,28 @@ XRFn6 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFn7 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFn8 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFn9 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFn10 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+XRFn11 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 * driver: Rin one 4u x 120u strip, Rfb seven of the same in series (Go = 7, a ratio of like strips)
-XRinp tn dp vss rppd w=4u l=120u
-XRinn tp dn vss rppd w=4u l=120u
-XRfbp1 dp fbp1 vss rppd w=4u l=120u
-XRfbp2 fbp1 fbp2 vss rppd w=4u l=120u
-XRfbp3 fbp2 fbp3 vss rppd w=4u l=120u
-XRfbp4 fbp3 fbp4 vss rppd w=4u l=120u
-XRfbp5 fbp4 fbp5 vss rppd w=4u l=120u
-XRfbp6 fbp5 fbp6 vss rppd w=4u l=120u
-XRfbp7 fbp6 outnf vss rppd w=4u l=120u
+XRinp tn dp vss rppd w=4u l=60u
+XRinn tp dn vss rppd w=4u l=60u
+XRfbp1 dp fbp1 vss rppd w=4u l=60u
+XRfbp2 fbp1 fbp2 vss rppd w=4u l=60u
+XRfbp3 fbp2 fbp3 vss rppd w=4u l=60u
+XRfbp4 fbp3 fbp4 vss rppd w=4u l=60u
+XRfbp5 fbp4 fbp5 vss rppd w=4u l=60u
+XRfbp6 fbp5 fbp6 vss rppd w=4u l=60u
+XRfbp7 fbp6 outnf vss rppd w=4u l=60u
 * loop probes at the output ends of Rfb (0 V, wires except in stb_out): the driver's
 * CM loop runs through its CMFB and through Rfb to its own inputs, and both are opened
 Vlpd3 outn outnf dc 0
-XRfbn1 dn fbn1 vss rppd w=4u l=120u
-XRfbn2 fbn1 fbn2 vss rppd w=4u l=120u
-XRfbn3 fbn2 fbn3 vss rppd w=4u l=120u
-XRfbn4 fbn3 fbn4 vss rppd w=4u l=120u
-XRfbn5 fbn4 fbn5 vss rppd w=4u l=120u
-XRfbn6 fbn5 fbn6 vss rppd w=4u l=120u
-XRfbn7 fbn6 outpf vss rppd w=4u l=120u
+XRfbn1 dn fbn1 vss rppd w=4u l=60u
+XRfbn2 fbn1 fbn2 vss rppd w=4u l=60u
+XRfbn3 fbn2 fbn3 vss rppd w=4u l=60u
+XRfbn4 fbn3 fbn4 vss rppd w=4u l=60u
+XRfbn5 fbn4 fbn5 vss rppd w=4u l=60u
+XRfbn6 fbn5 fbn6 vss rppd w=4u l=60u
+XRfbn7 fbn6 outpf vss rppd w=4u l=60u
 Vlpd4 outp outpf dc 0
 * driver OTA: dp drives inp, so outn falls as dp rises; Rfb from outn back to dp.
 * Feedback factor 1/8: cg_drv's Cc is 0.34 pF, for a GBW near 8 x 10 MHz.

@@ -12,8 +12,7 @@ XM1 ip inp s1 vss sg13_lv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
 XM2 in inn s2 vss sg13_lv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
 * RS: three Ru strips (4u x 20u rppd) in series, matched to R2 in cg_att
 XRS1 s1 rs1 vss rppd w=4u l=20u
-XRS2 rs1 rs2 vss rppd w=4u l=20u
-XRS3 rs2 s2 vss rppd w=4u l=20u
+XRS2 rs1 s2 vss rppd w=4u l=20u
 * tails 100 uA each, 40u/1u (4 fingers): Vdsat near 0.1 V, saturated down to the
 * input trough at ss_cold; gates from the CM loop
 XMt1 s1 cmg vss vss sg13_lv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
