@@ -12,4 +12,5 @@ ac dec 40 10k 1g
 let vout = v(outp)-v(outn)
 write bw.raw vout
 .endc
+.include opcheck.inc
 .end

@@ -131,4 +131,5 @@ let rf_idc_max_na = 1e9*imaxf*9
 echo "r1_idc_max_na = $&r1_idc_max_na"
 echo "rf_idc_max_na = $&rf_idc_max_na"
 .endc
+.include opcheck.inc
 .end

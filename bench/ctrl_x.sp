@@ -68,6 +68,7 @@ Vrp rp0 rp dc 0.5m
 Vrm rm rm0 dc 0.5m
 XR2 rp rm 0 rppd w=4u l=20u
 .control
+set opcheck_nodes = ( vg vt )
 set num_threads=1
 let n = 17
 let vcs = vector(17)*0.05 + 0.10
@@ -173,4 +174,5 @@ echo diag2 irep $&irep irc_est $&irc vab $&vab grep $&grep gc $&gc
 let rep_vs_cell_pct_x088 = (grep/gc - 1)*100
 echo "rep_vs_cell_pct_x088 = $&rep_vs_cell_pct_x088"
 .endc
+.include opcheck.inc
 .end

@@ -12,4 +12,5 @@ ac lin 1 100k 100k
 let gain_db = db(v(outp)-v(outn))
 echo "gain_db = $&gain_db"
 .endc
+.include opcheck.inc
 .end

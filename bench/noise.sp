@@ -15,4 +15,5 @@ noise v(outp,outn) vsig dec 1 1meg 1meg 1
 setplot noise1
 write noise.raw all
 .endc
+.include opcheck.inc
 .end

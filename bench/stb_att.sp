@@ -68,4 +68,5 @@ alter @v.xdut.xvi.vlpc1[acphase] = 0
 alter @v.xdut.xvi.vlpc2[acmag] = 0
 alter @v.xdut.xvi.vlpc2[acphase] = 0
 .endc
+.include opcheck.inc
 .end

@@ -75,6 +75,7 @@ Vm_viref e_viref ra_viref dc 0.5m
 Vm2_viref rb_viref e_viref dc 0.5m
 XRm_viref rb_viref ra_viref 0 rppd w=2u l=6u
 .control
+set opcheck_nodes = ( vg vt )
 set num_threads=1
 op
 let rg_replica = -0.001/i(vm_replica)
@@ -334,4 +335,5 @@ echo "pm_deg = $&pm"
 echo "pm_viref_deg = $&pm"
 echo "ugf_viref_mhz = $&fum"
 .endc
+.include opcheck.inc
 .end

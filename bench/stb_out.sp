@@ -94,4 +94,5 @@ alter @v.xdut.xout.xdrv.vlpcm2[acmag] = 0
 alter @v.xdut.xout.vlpd3[acmag] = 0
 alter @v.xdut.xout.vlpd4[acmag] = 0
 .endc
+.include opcheck.inc
 .end

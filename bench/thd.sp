@@ -35,4 +35,5 @@ let vout = v(outp)-v(outn)
 let vin = v(inp)-v(inn)
 write thd.raw vout vin
 .endc
+.include opcheck.inc
 .end
