@@ -16,6 +16,10 @@ from meas import MeasError
 
 MIN_WINDOW = 3
 
+# a window whose error equals the tolerance is within it; the linear program's rounding
+# (a few 1e-15 dB) must not push it out
+TOL_SLACK_DB = 1e-9
+
 
 def _xy(x, y):
     """Return x, y as finite 1-D float arrays of equal length, at least 3 points."""
@@ -89,7 +93,7 @@ def widest_window(x, y_db, tol_db):
         if best is not None and bound[i] <= best[2]:
             break
         end = max(end, i + MIN_WINDOW - 2)
-        while end + 1 < len(x) and _err(x[i:end + 2], y[i:end + 2]) <= tol_db:
+        while end + 1 < len(x) and _err(x[i:end + 2], y[i:end + 2]) <= tol_db + TOL_SLACK_DB:
             end += 1
         span = np.ptp(y[i:end + 1])
         if end - i + 1 >= MIN_WINDOW and (best is None or span > best[2]):

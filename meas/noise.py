@@ -4,8 +4,9 @@ Reads DIR/noise.raw, the noise1 plot of a one-point .noise run with a summary, h
 inoise_spectrum, onoise_spectrum and one onoise_<device> vector per noisy device. Prints
 vn_nv (input-referred density in nV/rtHz, judged), then for each group (the block a device
 sits in, from its hierarchical name) its share of the output noise power in per cent and its
-input-referred density (vn_GROUP_nv = sqrt(group power) / gain). Fails if the groups do not
-add up to the total within 1 %.
+input-referred density (vn_GROUP_nv = sqrt(group power) / gain). Rin, Rfb, the cancel strips,
+the trim sinks and the level shifts are groups of their own. Fails if the groups do not add up
+to the total within 1 %.
 """
 import math
 import sys
@@ -15,15 +16,21 @@ import numpy as np
 from meas import MeasError, cli
 from meas.raw import vector
 
-GROUPS = [("vi", "xvi."), ("att", "xatt."), ("ctrl", "xctrl."), ("out_tia", "xout.xtia."),
-          ("out_drv", "xout.xdrv."), ("out_cm", "xout.xcm"), ("out_rf", "xout.xrf"),
-          ("out_r", "xout.xr"), ("out", "xout."), ("bias", "xbias."), ("source", "")]
+GROUPS = [("vi_cm", ("xvi.xcm.",)), ("vi", ("xvi.",)),
+          ("att_cm", ("xatt.xcma.",)), ("att_ota", ("xatt.xota.",)),
+          ("att_copies", ("xatt.xmc",)), ("att_ls", ("xatt.xmls", "xatt.xrls")),
+          ("att", ("xatt.",)), ("ctrl", ("xctrl.",)),
+          ("out_tia", ("xout.xtia.",)), ("out_drv", ("xout.xdrv.",)),
+          ("out_cm", ("xout.xcm",)), ("out_rfb", ("xout.xrfb",)), ("out_rf", ("xout.xrf",)),
+          ("out_rin", ("xout.xrin",)), ("out_cancel", ("xout.xrca",)),
+          ("out_trim", ("xout.xmt",)), ("out_ls", ("xout.xmls", "xout.xrls")),
+          ("out", ("xout.",)), ("bias", ("xbias.",)), ("source", ())]
 
 
 def group_of(name):
-    """The group of a device's onoise vector name (the first GROUPS key its name holds)."""
-    for key, tag in GROUPS:
-        if tag and tag in name:
+    """The group of a device's onoise vector name (the first GROUPS entry one of whose tags it holds)."""
+    for key, tags in GROUPS:
+        if any(tag in name for tag in tags):
             return key
     return "source"
 

@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from meas import MeasError
-from meas.ac import f3db, gain_db
+from meas.ac import DB3, f3db, gain_db
 
 
 def sweep(per_decade, lo=1e3, hi=1e10):
@@ -67,3 +67,11 @@ def test_gain_db_values_and_zero():
     assert gain_db(np.array([10.0, -0.5j])) == pytest.approx([20.0, -6.0206], abs=1e-4)
     with pytest.raises(MeasError):
         gain_db(np.array([1.0, 0.0]))
+
+
+def test_interpolation_is_in_log_frequency():
+    # gain straight in dB against log f between 10 and 100 MHz: the rule puts -3.0103 dB at
+    # 10^(7 + 1.0103/2) Hz (31.2 MHz); interpolating in linear frequency would give 55.5 MHz
+    f = np.array([1e4, 1e5, 1e6, 1e7, 1e8, 1e9])
+    h = 10 ** (np.array([0.0, 0.0, 0.0, -2.0, -4.0, -30.0]) / 20)
+    assert f3db(f, h) == pytest.approx(10 ** (7 + (DB3 - 2.0) / 2.0), rel=1e-9)

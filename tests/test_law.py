@@ -111,3 +111,12 @@ def test_window_error_needs_three_samples():
     x = np.linspace(0, 1, 11)
     with pytest.raises(MeasError):
         window_error(x, x, 0.42, 0.58)
+
+
+def test_window_at_exactly_the_tolerance_is_whole():
+    # the ripple of 0.3 dB is the minimax error of the whole record; a tolerance of exactly
+    # 0.3 dB must take it all, and one a hair below must not
+    x = np.arange(401) / 400.0
+    y = 2.0 - 30.0 * x + 0.3 * np.sin(2 * np.pi * x / 0.1)
+    assert widest_window(x, y, 0.3)[:2] == (0, 400)
+    assert widest_window(x, y, 0.3 - 1e-6)[:2] != (0, 400)

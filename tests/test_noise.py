@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from meas.noise import main
+from meas.noise import group_of, main
 from tests.rawgen import plot_bytes
 
 
@@ -34,3 +34,14 @@ def test_total_mismatch_fails(tmp_path):
     """A total that the devices do not add up to is an error, not a figure."""
     (tmp_path / "noise.raw").write_bytes(noise_plot(extra_out=3e-9))
     assert main([str(tmp_path)]) == 1
+
+
+def test_output_stage_groups_apart(tmp_path, capsys):
+    # RF cells, Rfb, Rin, the cancel strips and the level shift each land in their own group
+    names = {"xout.xrfp1.nsg13_lv_pmos": "out_rf", "xout.xrfbp1.nr1": "out_rfb",
+             "xout.xrinp.nr1": "out_rin", "xout.xrcap.nr1": "out_cancel",
+             "xout.xrls.nr1": "out_ls", "xout.xmls.nsg13_lv_nmos": "out_ls",
+             "xout.xmtp.nsg13_lv_nmos": "out_trim", "xcore.xatt.xmcp.nsg13_lv_nmos": "att_copies",
+             "xcore.xatt.xota.xm1.nsg13_lv_nmos": "att_ota", "xvi.xcm.xma1.nsg13_lv_nmos": "vi_cm"}
+    for name, group in names.items():
+        assert group_of("onoise_n.xdut." + name) == group, name

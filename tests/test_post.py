@@ -163,6 +163,15 @@ def test_bw_failures(tmp_path):
     assert fails("bw", tmp_path)                                    # truncated
 
 
+def test_nan_figure_fails(tmp_path):
+    # a NaN in the response must end in an error, never in a printed figure
+    vec = bw_vectors()
+    vec["vout"] = vec["vout"].copy()
+    vec["vout"][5] = np.nan
+    write(tmp_path, "bw", vec)
+    assert fails("bw", tmp_path)
+
+
 # ---- thd ----------------------------------------------------------------------------
 
 def thd_vectors(hd3_dbc=-46.0):

@@ -62,3 +62,13 @@ def test_non_finite_signal_raises():
     v[-5] = np.nan
     with pytest.raises(MeasError):
         thd_dbc(t, v, F0, 8)
+
+
+def test_even_harmonics_count():
+    # second at -50 dBc and fourth at -56 dBc, with a DC offset: they add in power with the third
+    t = jittered_time(20, seed=7)
+    w = 2 * np.pi * F0 * t
+    v = (0.2 * np.sin(w) + 0.2 * 10 ** (-50 / 20) * np.cos(2 * w + 0.4)
+         + 0.2 * 10 ** (-48 / 20) * np.sin(3 * w) + 0.2 * 10 ** (-56 / 20) * np.sin(4 * w - 1.0) + 0.05)
+    want = 10 * np.log10(10 ** -5.0 + 10 ** -4.8 + 10 ** -5.6)
+    assert thd_dbc(t, v, F0, 8) == pytest.approx(want, abs=0.2)
