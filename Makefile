@@ -3,7 +3,7 @@
 PY ?= python3
 CFG = signoff/cusp-gain.toml
 
-.PHONY: gainlaw test check mismatch-gainlaw clean
+.PHONY: gainlaw test check mismatch-gainlaw hd3-sweeps crossings clean
 
 # the main job: the gain law of the whole circuit at typical, and its plot
 gainlaw:
@@ -20,11 +20,26 @@ check: test
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
-# second review, case 4: the gain law under the 30 fixed mismatch seeds at tt
-# (long; results are recorded in docs/runs/gainlaw-mismatch.md by meas.record_mismatch)
+# the gain law under the 30 fixed mismatch seeds at tt (long; recorded in
+# docs/runs/gainlaw-mismatch.md by meas.record_mismatch)
 mismatch-gainlaw:
 	signoff sim $(CFG) gainlaw --corner tt --samples 30
 	$(PY) -m meas.record_mismatch build/signoff/cusp-gain.sim.gainlaw/spec/gainlaw docs/runs/gainlaw-mismatch.md
+
+# HD3 against amplitude along the signal path at gsel 0, 0.5 and 1, at tt and ss_hot
+# (design review D1, D2; recorded in docs/runs/hd3-sweeps.md by meas.record_hd3)
+HD3_AT = --at gsel=0,0.5,1 --at hd3_scale=0.25,0.5,1,1.41,2
+hd3-sweeps:
+	rm -rf build/hd3 && mkdir -p build/hd3
+	for c in tt ss_hot; do \
+	  signoff sim $(CFG) hd3 --corner $$c $(HD3_AT) || exit 1; \
+	  cp -r build/signoff/cusp-gain.sim.hd3/spec/hd3 build/hd3/$$c; done
+	$(PY) -m meas.record_hd3 docs/runs/hd3-sweeps.md build/hd3/tt build/hd3/ss_hot
+
+# each block's shortest benches at six crossing corners, on a scratch configuration
+# under build/crossings (outside CI; recorded in docs/runs/crossings.md)
+crossings:
+	$(PY) -m meas.crossings docs/runs/crossings.md --jobs 4
 
 clean:
 	rm -rf build

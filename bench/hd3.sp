@@ -1,0 +1,46 @@
+cusp-gain hd3: third harmonic against amplitude at the attenuator's and the output stage's nodes
+* The thd bench's tone (the lesser of 400 mVppd out or 400 mVppd in, from the gain at
+* 1 MHz) times hd3_scale. Writes the differential input, the attenuator's input nodes
+* ip/in, the attenuator's output current (the copies' drain currents), the TIA's
+* outputs and the outputs; meas.hd3 gives the HD3 of each. No row reads it (D1, D2).
+.include nominal.inc
+.param gsel_here={gsel}
+.param hd3_scale=1
+.include top.inc
+.csparam vin_cm={vin_cm}
+.csparam scale={hd3_scale}
+Xdut vdd 0 inp inn outp outn vc vref vcm cusp_gain
+Cl1 outp 0 1p
+Cl2 outn 0 1p
+.include opguess.inc
+Vdd vdd 0 {vdd}
+Vip inps 0 dc {vin_cm} ac 0.5 sin({vin_cm} 0 1meg)
+Vin inns 0 dc {vin_cm} ac 0.5 180 sin({vin_cm} 0 1meg 0 0 180)
+Rsp inps inp {rsrc_in}
+Rsn inns inn {rsrc_in}
+.control
+set num_threads=1
+
+* amplitude from the gain at 1 MHz, as the thd bench
+ac lin 1 1meg 1meg
+let g1 = mag(v(outp)-v(outn))
+let vin_ppd = 0.4
+if 0.4/g1 < 0.4
+  let vin_ppd = 0.4/g1
+end
+let amp = scale*vin_ppd/4
+echo "gain_1mhz = $&g1"
+alter @vip[sin] = [ $&vin_cm $&amp 1meg 0 0 0 ]
+alter @vin[sin] = [ $&vin_cm $&amp 1meg 0 0 180 ]
+
+* tone with the copies' currents saved
+save inp inn xdut.ip xdut.in xdut.xout.tp xdut.xout.tn outp outn @n.xdut.xcore.xatt.xmcp.nsg13_lv_nmos[ids] @n.xdut.xcore.xatt.xmcn.nsg13_lv_nmos[ids]
+tran 5n 28u 0 5n
+let vin = v(inp)-v(inn)
+let vip = v(xdut.ip)-v(xdut.in)
+let iatt = @n.xdut.xcore.xatt.xmcp.nsg13_lv_nmos[ids] - @n.xdut.xcore.xatt.xmcn.nsg13_lv_nmos[ids]
+let vtia = v(xdut.xout.tp)-v(xdut.xout.tn)
+let vout = v(outp)-v(outn)
+write hd3.raw vin vip iatt vtia vout
+.endc
+.end
