@@ -1,7 +1,7 @@
 cusp-gain stb_att: loop gain and phase margin of every loop of the attenuator and its input
 * Loops: att_dm (cg_ota2 holding the virtual grounds, differential), att_cmfb
 * (the OTA's own CMFB), att_cm (the outer CM loop to vt), vi_cm (cg_vi's ip/in
-* CM loop, case 3 of the second review). The whole circuit, at the gsel given.
+* CM loop). The whole circuit, at the gsel given.
 * Each loop is opened at 0 V probe sources in series with a high-impedance
 * input (a MOS gate or a 100 kOhm CM-sense strip) fed from a low-impedance
 * node, so the voltage injection alone gives the loop gain T = -v(return)/
