@@ -1,24 +1,4 @@
-* cg_bias: bias reference of cusp-gain (IHP SG13G2, sg13_lv devices, 1.08-1.32 V, -40..85 C)
-*
-* Eight PMOS cascode mirror outputs ib1..ib8, each sourcing 5 uA at tt into a block's own
-* diode-connected NMOS (pin at 0.35-0.75 V).
-*
-* How the current is made:
-*  - core: beta multiplier (constant-gm) on an rppd resistor, K = 4, weak/moderate
-*    inversion, about 1.75 uA a branch at tt. Its current is PTAT-like; alone it moved
-*    -39 % / +52 % over the corners (docs/notes/bias-ptat-spread.md), so it is used here
-*    to bias the second loop and gives only a small PTAT share of the output.
-*  - CTAT loop: M7 (biased by a copy of the core current) and the follower M8 hold
-*    Vgs(M7) across the rppd resistor RC; I_c = Vgs7 / RC (about 4.3 uA at tt).
-*  - sum: the CTAT current and a PTAT copy (about 0.68 uA at tt, 14 %) are sunk from the
-*    reference diode of the output mirror (node vbp); the share is chosen so that
-*    temperature and the paired process/resistor corners balance.
-*  - start-up: a weak pull-up (MS1a-c, gates on vgn) against MS2 senses the core; while
-*    vgn is low, MSK joins vpb to vgn and starts the core. Running, MSK sits at
-*    Vgs = -vgn (off) and the sense path draws 17-72 nA.
-* Figures in comments: schematic, ngspice op at tt (1.2 V, 27 C) unless named, from the
-* scratch op bench (8 diode loads sg13_lv_nmos 2u/1u) and bench/startup.sp.
-* Wells: every PMOS bulk at vdd (one n-well), every NMOS bulk at vss.
+* cg_bias: bias reference of cusp-gain, eight 5 uA PMOS outputs
 .subckt cg_bias vdd vss ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8
 
 * ---- core: beta multiplier --------------------------------------------------
@@ -60,32 +40,33 @@ XM7 nb na vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * M8 : 10u/1u follower, wide for a low Vgs so nb stays below vdd - Vdsat(MPB) at ss_cold
 * (nb 0.68 V at 1.08 V); drain on the sum node vbp
 XM8 vbp nb na vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* RC : rppd 233 squares (about 60.6 kOhm typ): I_c = 0.259 V / 60.6 k = 4.3 uA at tt
-XRC na vss vss rppd w=1u l=233u
+* RC : rppd 452 squares (about 118 kOhm typ): I_c = 0.259 V / 118 k = 2.2 uA at tt,
+* most of the output reference, which runs at 2.5 uA
+XRC na vss vss rppd w=1u l=452u
 
 * ---- PTAT share into the sum node ------------------------------------------------
-* MNP : 1.6u/4u copy of MN1 (0.4 x): 0.68 uA at tt, 14 % of the output; this share
+* MNP : 0.8u/4u copy of MN1 (0.2 x): 0.33 uA at tt, 13 % of the reference; this share
 * balances the CTAT current's corners (more PTAT raises ff_hot and lowers ss_cold)
-XMNP vbp vgn vss vss sg13_lv_nmos w=1.6u l=4u as=0.54p ad=0.54p ps=4.28u pd=4.28u
+XMNP vbp vgn vss vss sg13_lv_nmos w=0.8u l=4u as=0.27p ad=0.27p ps=2.28u pd=2.28u
 
 * ---- cascode bias ----------------------------------------------------------------
-* MNC : copy of MN1 (1.75 uA) into the cascode bias diode
-XMNC vpc vgn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* MPCB : 2u/5u diode: vpc puts the mirror devices at Vsd 0.11 V (ss_cold) to 0.29 V
-* (ff_hot), leaving the cascodes saturated up to a 0.75 V pin at 1.08 V
-* (ss_cold output moves 0.8 % from 0.35 to 0.75 V)
-XMPCB vpc vpc vdd vdd sg13_lv_pmos w=2u l=5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* MNC : half of MN1 (0.875 uA) into the cascode bias diode
+XMNC vpc vgn vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* MPCB : 1u/5u diode at 0.875 uA, the density of a 2u/5u at 1.75 uA: vpc puts the mirror
+* devices at Vsd 0.11 V (ss_cold) to 0.29 V (ff_hot), leaving the cascodes saturated up to
+* a 0.75 V pin at 1.08 V
+XMPCB vpc vpc vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- output mirror: reference and 8 outputs, low-voltage cascode ------------------
-* MPR : reference, same as each output (1:1, 5 uA): 10u/2u, Vsg 0.49 V tt,
-* 20 um2 -> sigma(Vth) 0.5 mV, about 0.5 % sigma per output current
-XMPR xr vbp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* MPRC : reference cascode 10u/1u; its drain is the sum node and the mirror gate
-XMPRC vbp vpc xr vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* MPR : reference, half an output (1:2, 2.5 uA): 5u/2u at the outputs' density, Vsg 0.49 V
+* tt; 10 um2 -> sigma(Vth) 0.7 mV, a shift common to all eight outputs
+XMPR xr vbp vdd vdd sg13_lv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* MPRC : reference cascode 5u/1u; its drain is the sum node and the mirror gate
+XMPRC vbp vpc xr vdd sg13_lv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * CF : 1 pF cap_cmim vdd to vbp: the mirror gate follows the supply, so output ripple
 * from the supply stays near the low-frequency value to about 1 MHz (see psrr figures)
 XCF vdd vbp cap_cmim w=26u l=26u
-* MO1-8 : output mirror devices, same as MPR (separate instances, independent mismatch)
+* MO1-8 : output mirror devices, twice MPR (separate instances, independent mismatch)
 * MC1-8 : output cascodes, same as MPRC (L = 1u, output resistance and compliance)
 XMO1 x1 vbp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMC1 ib1 vpc x1 vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u

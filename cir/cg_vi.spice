@@ -1,47 +1,67 @@
-* cg_vi: degenerated NMOS pair, the V-to-I input stage. i = vid / (RS + 2/gm).
-* RS = 3 Ru (about 4 kOhm, kS = RS/R2 = 3: ip/in swing 36 mV at gsel 0, D2),
-* I RS about 0.4 V (D5). The tops of ip/in are degenerated PMOS sources; a CM
-* loop (cg_cmamp) holds the ip/in average at vt by trimming the NMOS tails, so
-* no DC flows in the attenuator cells (rule 2, D2). ib: 5 uA sourced in by
-* cg_bias. Current at tt: about 215 uA.
+* cg_vi: degenerated NMOS pair, the V-to-I input stage
 .subckt cg_vi vdd vss inp inn ip in vt ib
-* pair 40u/0.5u (4 fingers): moderate inversion at 100 uA, gm near 2 mS so that
-* 2/gm (1 kOhm) is a quarter of RS; Vgs near 0.5 V leaves the tails room at
-* 1.08 V with a 0.9 V input CM
-XM1 ip inp s1 vss sg13_lv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
-XM2 in inn s2 vss sg13_lv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
-* RS: three Ru strips (4u x 20u rppd) in series, matched to R2 in cg_att
+
+* input pair
+* 80u/0.5u (8 fingers) at 124 uA: gm 2.36 mS at tt, so 2/gm (0.85 kOhm) and RS give
+* RS_eff = 3.58 kOhm with the source's 2 x 50 Ohm (kS' = 2.72); Vgs 0.43 V at ss_cold
+XM1 ip inp s1 vss sg13_lv_nmos w=80u l=0.5u ng=8 as=27.2p ad=27.2p ps=160u pd=160u
+XM2 in inn s2 vss sg13_lv_nmos w=80u l=0.5u ng=8 as=27.2p ad=27.2p ps=160u pd=160u
+
+* RS: two Ru strips (4u x 20u rppd), matched to R2 in cg_att
 XRS1 s1 rs1 vss rppd w=4u l=20u
 XRS2 rs1 s2 vss rppd w=4u l=20u
-* tails 100 uA each, 40u/1u (4 fingers): Vdsat near 0.1 V, saturated down to the
-* input trough at ss_cold; gates from the CM loop
-XMt1 s1 cmg vss vss sg13_lv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
-XMt2 s2 cmg vss vss sg13_lv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
-* tops: degenerated PMOS current sources, 100 uA each (20 fingers of the 5 uA diode's
-* 10u/1u unit; one 200u device, not m=20, so that its mismatch is that of its whole area): high output resistance, so all of i goes into the attenuator network
-* (a resistor top would take a share that changes with x). 10u/1u units in weak
-* inversion keep Vdsat near 0.08 V; 700 Ohm of rppd (1/20 of the diode's 14 kOhm)
-* drops 0.07 V and lowers their noise gm: 0.15 V of the 0.25 V from vdd to vt.
+
+* tail, 240 uA into the centre tap of RS, gate from the CM loop
+* One tail at the tap carries only common-mode current, so its noise and its mismatch
+* reach ip/in equally and leave the signal (split tails put 7-11 nV/rtHz and 2.5 mV of
+* offset sigma on the input). RS then carries I DC: 0.16 V per half, which the tail
+* can spare because the pair's sources sit at 0.47 V even at ss_cold.
+* 80u/1u (8 fingers): Vdsat 0.13-0.19 V over the corners against a Vds of 0.30 V or more
+XMt rs1 cmg vss vss sg13_lv_nmos w=80u l=1u ng=8 as=27.2p ad=27.2p ps=160u pd=160u
+
+* bias diode for the tops: 5 uA from cg_bias
 XMbd ib ib vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbn pd ib vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRpd vdd sd vss rppd w=1u l=52u
-XMpd pd pd sd vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XRdp vdd sp vss rppd w=20u l=52u
-XMtp ip pd sp vdd sg13_lv_pmos w=200u l=1u ng=20 as=68p ad=68p ps=400u pd=400u
-XRdn vdd sn vss rppd w=20u l=52u
-XMtn in pd sn vdd sg13_lv_pmos w=200u l=1u ng=20 as=68p ad=68p ps=400u pd=400u
+* PMOS diode 20u/1u (2 fingers) at 5 uA, the unit of the tops: weak inversion, so the
+* tops' model Vdsat is 0.147 V at ss_hot
+* 1u x 55u rppd (about 14 kOhm): 0.08 V, the tops' degeneration scaled by 24
+XRpd vdd sd vss rppd w=1u l=55u
+XMpd pd pd sd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40u pd=40u
+
+* tops: degenerated PMOS sources, 124 uA each at tt
+* 24 units of the diode in one 480u device (48 fingers), so that its mismatch is that of
+* its whole area. A resistor top would take a share of i that changes with x.
+* 24u x 55u rppd (about 590 Ohm): 0.08 V inside the 0.25 V from vdd to vt; at the crest
+* of gsel 0, ss_hot, the tops still hold 99 % of their current (docs/notes/vi-tops-headroom.md)
+XRdp vdd sp vss rppd w=24u l=55u
+XMtp ip pd sp vdd sg13_lv_pmos w=480u l=1u ng=48 as=163.2p ad=163.2p ps=960u pd=960u
+XRdn vdd sn vss rppd w=24u l=55u
+XMtn in pd sn vdd sg13_lv_pmos w=480u l=1u ng=48 as=163.2p ad=163.2p ps=960u pd=960u
+
 * ip/in CM loop: cmg rises when the ip/in average rises above vt
 * loop probes at the CM amplifier's inputs (0 V, wires except in stb_att)
 Vlpc1 ip ipc dc 0
 Vlpc2 in inc dc 0
 Xcm vdd vss ipc inc vt cmg ibc cg_cmamp
-* dominant pole of the ip/in CM loop: 5 pF (58u x 58u) on the tail gates; without it the
-* loop crossed near 55 MHz with no margin (stb_att, docs/notes/vi-cm-loop.md)
-XCcg cmg vss cap_cmim w=58u l=58u
-* 5 uA for the CM amplifier, from the PMOS diode
-XRpc vdd sc vss rppd w=1u l=52u
-XMpc ibc pd sc vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* wire estimate: ip/in run to the attenuator core, about 100 um each
+* 2.5 pF (41u x 41u) on the tail gate: the dominant pole of the loop. The one tail at the
+* tap has no degeneration, so 1 pF let the loop cross near 38 MHz with 33 deg at ss_cold;
+* more than 2.5 pF costs thd at gsel 0, ss_cold (docs/notes/vi-cm-loop.md)
+XCcg cmg vss cap_cmim w=41u l=41u
+
+* 5 uA for the CM amplifier, a unit copy of the diode
+XRpc vdd sc vss rppd w=1u l=55u
+XMpc ibc pd sc vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40u pd=40u
+
+* wire estimates
+* ip/in to the attenuator core, about 100 um each
 Cw_ip ip vss 10f
 Cw_in in vss 10f
+* pair sources, RS tap and tail drain, about 50 um each
+Cw_s1 s1 vss 5f
+Cw_s2 s2 vss 5f
+Cw_rs1 rs1 vss 5f
+* top gate bus across both tops and the CM amplifier's source, about 150 um
+Cw_pd pd vss 15f
+* tail gate line, about 60 um
+Cw_cmg cmg vss 6f
 .ends cg_vi

@@ -1,6 +1,6 @@
 # Design review table
 
-Each finding of the plan's design review (D1-D9), the run or test that covers
+Each finding of the plan's design review (D1-D9, and D18 of the later rounds), the run or test that covers
 it in this project, the figure it gave, and what is not run yet. Figures are
 schematic; "run" names the bench (bench/NAME.sp) and the corner.
 
@@ -15,3 +15,4 @@ schematic; "run" names the bench (bench/NAME.sp) and the corner.
 | D7 DC in the triode cells | celldc at tt (gsel 1) | 65 nA in an R1 set, above the plan's 1 % of the 5 uA signal current (50 nA); 39 nA in an RF set | celldc at the other corners |
 | D8 law budget over the window | gainlaw law_err_db at four corners | 0.73-0.77 dB over x = 0.163-0.837 (the law alone is 0.75) | - |
 | D9 30-sample sigma reads high | offset and midgain rows, measured against designed (docs/datasheet.md) | 5.3 mV against 1.5 designed; 0.385 dB against 0.145 designed | - |
+| D18 cg_vi's tops at the crest | vi_tops at gsel 0 and vi_knee at tt, ss_hot, ss_cold, ff_hot_lowv (docs/notes/vi-tops-headroom.md) | drop across a top at the crest 0.211-0.217 V against its 99 % knee 0.182-0.209 V: +5 mV at ss_hot, +29 mV at ss_cold | - |

@@ -56,3 +56,41 @@ crossings it does not hold within +-20 %:
 A current set by Vgs/R moves with 1/R (+-10 %) and with the NMOS threshold. The blocks
 mirror their 5 uA into their own devices, so they see this spread directly. Listed here
 because no specification row covers it.
+
+## Slimmed reference (the supply revision)
+The output mirror's reference now runs at 2.5 uA into a half-size device (1:2 to each
+output), the CTAT resistor RC is 452 squares and the PTAT copy and the cascode-bias branch
+are halved. The outputs keep 5 uA. Figures are schematic, from the `startup` bench (output
+ib1 after the supply ramp, and cg_bias's own current with the eight delivered currents
+taken off):
+
+| corner | I_out (uA) | vs tt | own current (uA) | start_ratio |
+|---|---|---|---|---|
+| tt | 4.98 | - | 8.7 | 1.000 |
+| ss_cold | 5.17 | +3.7 % | 6.4 | 1.000 |
+| ss_hot | 4.60 | -7.7 % | 8.5 | 1.000 |
+| ff_hot | 5.02 | +0.8 % | 11.7 | 1.000 |
+| ff_hot_lowv | 3.68 | -26.2 % | 8.5 | 1.000 |
+
+The own current fell from 12.2 to 8.7 uA at tt, so cg_bias draws 48.5 uA with its outputs.
+The plan's figure of about 35 uA cannot be met while eight outputs deliver 5 uA each
+(40 uA): reaching it needs fewer or smaller outputs, which changes every block's bias.
+
+ff_hot_lowv is the corner that pairs fast devices and hot with rppd at wcs, so every term of
+the CTAT current (Vgs of M7 falls, RC rises, and M7's bias from the core falls with the
+core's resistor) pulls the same way: the CTAT current is 33 % below tt there, while the PTAT
+copy is 23 % above. The two branch currents, from an operating point of the same load at
+each corner, against tt:
+
+| corner | CTAT (M8) | PTAT (MNP) |
+|---|---|---|
+| tt | 2.23 uA | 0.33 uA |
+| ss_cold | +12 % | -56 % |
+| ss_hot | -8 % | -7 % |
+| ff_hot | -9 % | +74 % |
+| ff_hot_lowv | -33 % | +23 % |
+
+Moving the blend towards PTAT raises ff_hot_lowv. A linear mix of the branches with a PTAT
+share of 25 % instead of 13 % predicts -19 % at ff_hot_lowv, -5 % at ss_cold, -8 % at
+ss_hot and +12 % at ff_hot (not simulated). That change was not made, because it moves the
+bias of every block at every corner while those blocks are being tuned.
