@@ -57,7 +57,7 @@ Run: signoff run signoff/cusp-gain.toml of commit 6559461, 2026-12-24, SIGNOFF F
 
 Rows still missed, parts not built yet, and their reasons: `signoff/pending`
 (CI prints it). The datasheet is `docs/datasheet.md`; the design review table
-is `docs/review.md`; design failures and their fixes are in `docs/notes/`.
+is `docs/design_review.rst`; design failures and their fixes are in `docs/notes/`.
 
 ## Two commands on a fresh machine
 
