@@ -3,7 +3,7 @@
 PY ?= python3
 CFG = signoff/cusp-gain.toml
 
-.PHONY: gainlaw test check mismatch-gainlaw clean
+.PHONY: gainlaw test check mismatch mismatch-offset mismatch-gainlaw clean
 
 # the main job: the gain law of the whole circuit at typical, and its plot
 gainlaw:
@@ -25,6 +25,14 @@ check: test
 mismatch-gainlaw:
 	signoff sim $(CFG) gainlaw --corner tt --samples 30
 	$(PY) -m meas.record_mismatch build/signoff/cusp-gain.sim.gainlaw/spec/gainlaw docs/runs/gainlaw-mismatch.md
+
+# mid-gain sigma by device group at tt, one signoff sim a group, into docs/notes/mismatch.md
+mismatch:
+	$(PY) -m meas.mismatch_groups --bench midgain --figure gain_db --unit dB
+
+# the same for the offset at maximum gain
+mismatch-offset:
+	$(PY) -m meas.mismatch_groups --bench offset --figure vos_mv --unit mV
 
 clean:
 	rm -rf build

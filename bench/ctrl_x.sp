@@ -12,7 +12,7 @@ ctrl_x: cg_ctrl block bench, x = R2 g_cell against vc/(2 vref) (design review D3
 * x_lo, x_hi: x at vc = 0.10 and 0.90 V (source values, 17 steps of 50 mV); vg_lo, vg_hi:
 * lowest and highest vg over the sweep; idd_ua: largest supply current over the sweep,
 * the 5 uA of ib included. 'diag' lines split the error per point: replica Vds against
-* 2 Rb I_v, I_c/I_v against vc4/vr4, the dividers, and node A against vtp and B against
+* 2 Rb I_v, I_c/I_v against vcd/vrd, the dividers, and node A against vtp and B against
 * vtm in mV. vds_err_max_pct, a_off_max_mv, b_off_max_mv: the largest magnitudes of
 * those three over vc 0.15 .. 0.85 (systematic: no mismatch in this bench).
 .include nominal.inc
@@ -92,8 +92,8 @@ while i < n
   let vgs[i] = v(vg)
   let idds[i] = -i(vdd)
   let dvds = ((v(xc.a)-v(xc.b))/(v(xc.vtp)-v(xc.vtm)) - 1)*100
-  let dvi = ((v(xc.nc)/v(xc.nr))/(v(xc.vc4)/v(xc.vr4)) - 1)*100
-  let ddiv = ((v(xc.vc4)/v(xc.vr4))/(v(vc)/v(vref)) - 1)*100
+  let dvi = ((v(xc.nc)/v(xc.nr))/(v(xc.vcd)/v(xc.vrd)) - 1)*100
+  let ddiv = ((v(xc.vcd)/v(xc.vrd))/(v(vc)/v(vref)) - 1)*100
   let dam = (v(xc.a)-v(xc.vtp))*1000
   let dbm = (v(xc.b)-v(xc.vtm))*1000
   let dvdss[i] = dvds

@@ -42,7 +42,7 @@ Run: signoff run signoff/cusp-gain.toml of commit 6559461, 2026-12-24, SIGNOFF F
 | -3 dB bandwidth at maximum gain into 1 pF per side | at least 10 | 9.0583 | MHz | ss_hot | 9.0583 | 29.954 | missed on the schematic |
 | Stretch: -3 dB bandwidth at maximum gain into 1 pF per side | at least 25 | 9.0583 | MHz | ss_hot | 9.0583 | 29.954 | missed on the schematic (stretch) |
 | Untrimmed input-referred offset sigma at maximum gain, mismatch at typical | at most 3 | 5.2864 | mV | tt, sigma of 30 samples | 5.2864 | 5.2864 | missed on the schematic |
-| Mid-range gain sigma under mismatch, typical | at most 0.2 | 0.38452 | dB | tt, sigma of 30 samples | 0.38452 | 0.38452 | missed on the schematic |
+| Mid-range gain sigma under mismatch, typical | at most 0.2 | 0.18895 | dB | tt, sigma of 30 samples | 0.18895 | 0.18895 | met on the schematic |
 | Input-referred noise at 1 MHz, maximum gain, from .noise | at most 30 | 86.14 | nV/rtHz | ss_hot | 53.523 | 86.14 | missed on the schematic |
 | THD of a 1 MHz tone at the lesser of 400 mVppd output or 400 mVppd input; gsel 0, 0.5, 1 = minimum, middle, maximum gain | at most -40 | -44.975 | dBc | ss_cold gsel=0 | -73.041 | -44.975 | met on the schematic |
 | Supply current, idle, taken from a transient | at most 1.2 | 1.0817 | mA | tt | 1.0817 | 1.0817 | met on the schematic |
@@ -69,6 +69,11 @@ The main job, the gain law at typical (whole circuit, schematic), with its plot
 The tests and the whole sign-off (this is what `.ci/run` calls):
 
     make check
+
+The mid-gain sigma by device group (30 fixed seeds at tt, one signoff run a
+group, about 20 minutes) is written into `docs/notes/mismatch.md`:
+
+    make mismatch
 
 `.ci/run` installs what these need (pip: numpy, scipy, pytest, matplotlib) and
 stops with a clear message if a tool of the machine is missing.

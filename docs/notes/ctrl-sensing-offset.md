@@ -16,3 +16,9 @@ look at a resistor-loaded preamplifier in front of the folded cascode.
 Update: the A3/A4 bottom mirrors are now 3/48 (144 um2); in strong inversion the
 mirror's input-referred share goes as 1/L (sigma(Vth) x gm), so the 0.17 mV estimate
 stands to first order. Not re-estimated from a mismatch run.
+
+Update (measured): `make mismatch` now gives each group's share of the mid-gain
+sigma from the 30 fixed seeds (docs/notes/mismatch.md). On the first cut of the
+mismatch fixes the A3/A4 pairs read 0.094 dB, their bottom mirrors 0.079, their
+PMOS cascodes 0.069, Rt 0.037 and A1/A2 0.061 dB: the cascodes, left out of the
+estimate above, were the third largest term.
