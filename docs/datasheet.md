@@ -21,7 +21,7 @@ Run: signoff run signoff/cusp-gain.toml of commit 6559461, 2026-12-24, SIGNOFF F
 | Mid-range gain sigma under mismatch, typical | at most 0.2 | 0.18895 | dB | tt, sigma of 30 samples | 0.18895 | 0.18895 | met on the schematic |
 | Input-referred noise at 1 MHz, maximum gain, from .noise | at most 30 | 86.14 | nV/rtHz | ss_hot | 53.523 | 86.14 | missed on the schematic |
 | THD of a 1 MHz tone at the lesser of 400 mVppd output or 400 mVppd input; gsel 0, 0.5, 1 = minimum, middle, maximum gain | at most -40 | -44.975 | dBc | ss_cold gsel=0 | -73.041 | -44.975 | met on the schematic |
-| Supply current, idle, taken from a transient | at most 1.2 | 1.0817 | mA | tt | 1.0817 | 1.0817 | met on the schematic |
+| Supply current, idle, taken from a transient | at most 1.2 | 0.91953 | mA | tt | 0.91953 | 0.91953 | met on the schematic |
 | Whole circuit in transient from power-up: 1 MHz tone, slow control ramp, gain range within +-1 dB | at least 30 | 36.786 | dB | tt | 36.786 | 36.786 | met on the schematic |
 | Whole circuit in transient from power-up, at every corner | at least 30 | 34.916 | dB | ff_hot | 34.916 | 36.823 | met on the schematic |
 | Bias current after a supply ramp from zero, over the same circuit's current when started on purpose | at least 0.95, at most 1.05 | 1 |  | ff_hot | 1 | 1 | met on the schematic |
