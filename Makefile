@@ -3,7 +3,7 @@
 PY ?= python3
 CFG = signoff/cusp-gain.toml
 
-.PHONY: gainlaw test check mismatch-gainlaw hd3-sweeps crossings clean
+.PHONY: gainlaw test check mismatch mismatch-offset mismatch-gainlaw hd3-sweeps crossings clean
 
 # the main job: the gain law of the whole circuit at typical, and its plot
 gainlaw:
@@ -40,6 +40,14 @@ hd3-sweeps:
 # under build/crossings (outside CI; recorded in docs/runs/crossings.md)
 crossings:
 	$(PY) -m meas.crossings docs/runs/crossings.md --jobs 4
+
+# mid-gain sigma by device group at tt, one signoff sim a group, into docs/notes/mismatch.md
+mismatch:
+	$(PY) -m meas.mismatch_groups --bench midgain --figure gain_db --unit dB
+
+# the same for the offset at maximum gain
+mismatch-offset:
+	$(PY) -m meas.mismatch_groups --bench offset --figure vos_mv --unit mV
 
 clean:
 	rm -rf build
