@@ -1,15 +1,4 @@
-* cg_att: the current-mode attenuator, ia = i (R1 - R2)/(R1 + R2) = i (1 - x)/(1 + x).
-* From each of ip/in: R2 (one Ru) to its own virtual ground, R1 (five triode
-* unit cells on vg, wells on vt) to the opposite one. cg_ota2 holds the
-* virtual grounds vgp/vgn at vt (DM loop through its sinks, CMFB to vt); the
-* copies (same size as the sinks, gates on gp/gn, drains at the TIA summing
-* nodes, which sit at vt too) hand the sink currents on to cg_out.
-* Gm (R1 + R2) >> 1 is the law's condition (architecture: error budgets).
-* The OTA's own CMFB steers current and has a few tens of mV of systematic
-* offset (docs/notes/ota2-cm-offset.md); an outer loop (cg_cmamp, whose error
-* pair is balanced by symmetry) senses vgp/vgn against vt and sets the OTA's CM
-* reference vr, so the virtual grounds sit at vt to within the CM amplifier's
-* offset. ib: 5 uA for cg_ota2, ib2: 5 uA for the CM amplifier (from cg_bias).
+* cg_att: the current-mode attenuator
 .subckt cg_att vdd vss ip in iop ion vg vt ib ib2
 * R2: one Ru each (4u x 20u rppd, about 1.3 kOhm)
 XR2p ip vgp vss rppd w=4u l=20u
@@ -31,7 +20,9 @@ XR1n5 in vg vgp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 * loop probes (0 V, wires except in the stb benches): feedback to the OTA inputs
 Vlpa vgp vgpf dc 0
 Vlpb vgn vgnf dc 0
-Xota vdd vss vgnf vgpf vgp vgn gp gn vr ib cg_ota2
+* attenuator OTA: cascode-source compensation, 32u x 32u (2 pF): the loop crosses at
+* 4-24 MHz over the corners with 63 deg or more (stb_att); 40u took bandwidth at ff_hot_lowv
+Xota vdd vss vgnf vgpf vgp vgn gp gn vr ib cg_ota2 cw=32u
 * outer CM loop: vgp/vgn average above vt -> cmo up -> more current in Mls -> vr down
 Vlpo1 vgp vgpc dc 0
 Vlpo2 vgn vgnc dc 0
@@ -44,9 +35,12 @@ XRls vdd vr vss rppd w=1u l=170u
 * 1 MHz, under the OTA's own loops (10 pF left 50 deg once the OTA got its larger Cc,
 * 25 pF 56 deg at ss_cold once its sinks ran at 31 uA)
 XCcm cmo vss cap_cmim w=154u l=154u
-* copies: the sinks' size (4u/2u), drains at the TIA summing nodes (Vds matched at vt)
-XMcp iop gp vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMcn ion gn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* copies: the sinks' size (8u/1u) and their degeneration strip (2u x 24u rppd, about
+* 0.1 V at 31 uA), drains at the TIA summing nodes (Vds matched at vt)
+XMcp iop gp ncp vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMcn ion gn ncn vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRdcp ncp vss vss rppd w=2u l=24u
+XRdcn ncn vss vss rppd w=2u l=24u
 * wire estimates inside the core (about 50 um each)
 Cw_vgp vgp vss 5f
 Cw_vgn vgn vss 5f

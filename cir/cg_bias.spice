@@ -40,14 +40,17 @@ XM7 nb na vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * M8 : 10u/1u follower, wide for a low Vgs so nb stays below vdd - Vdsat(MPB) at ss_cold
 * (nb 0.68 V at 1.08 V); drain on the sum node vbp
 XM8 vbp nb na vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* RC : rppd 452 squares (about 118 kOhm typ): I_c = 0.259 V / 118 k = 2.2 uA at tt,
-* most of the output reference, which runs at 2.5 uA
-XRC na vss vss rppd w=1u l=452u
+* RC : rppd 800 squares (about 208 kOhm typ): I_c = 0.26 V / 208 k, about 1.25 uA at tt,
+* half of the output reference (2.5 uA). 452 squares (2.2 uA, 87 %) gave 5.17 uA at
+* ss_cold and 3.68 at ff_hot_lowv: the OTAs' weak-inversion gm (I/T) then spread 2.2 x
+* and no compensation held both the margin at ss_cold and the bandwidth at ff_hot_lowv
+XRC na vss vss rppd w=1u l=800u
 
 * ---- PTAT share into the sum node ------------------------------------------------
-* MNP : 0.8u/4u copy of MN1 (0.2 x): 0.33 uA at tt, 13 % of the reference; this share
-* balances the CTAT current's corners (more PTAT raises ff_hot and lowers ss_cold)
-XMNP vbp vgn vss vss sg13_lv_nmos w=0.8u l=4u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+* MNP : 2.9u/4u copy of MN1 (0.72 x): about 1.25 uA at tt, half of the reference. The
+* PTAT half lowers the cold corner and raises the hot ones, so gm = I/(n kT/q) of the
+* OTAs' pairs spreads 1.45 x over the corners instead of 2.2 x (docs/notes/bias-ptat-spread.md)
+XMNP vbp vgn vss vss sg13_lv_nmos w=2.9u l=4u as=0.99p ad=0.99p ps=6.48u pd=6.48u
 
 * ---- cascode bias ----------------------------------------------------------------
 * MNC : half of MN1 (0.875 uA) into the cascode bias diode

@@ -1,84 +1,96 @@
-* cg_drv: the output driver's OTA (gain Go = 7 around it in cg_out), into
-* 1 pF per side at an output level vcm = 0.60 V. It is cg_ota2's circuit with
-* three differences, each for the driver's loops: Cc = 0.34 pF (15u x 15u), since
-* its feedback factor is 1/8; a CM-sense attenuator (below) that cuts its CM
-* loop gain; and no exposed sink gates. In the attenuator and the TIA an outer
-* CM loop trims cg_ota2's reference, so the attenuator must not be there (it
-* would multiply the inner offset the outer loop has to absorb).
-* First stage: NMOS pair (inputs at the driver's summing nodes, about
-* vt - (vt - vcm)/8) folded into PMOS cascodes. Second stage: NMOS sinks with
-* rppd loads from vdd (about 64 uA a side at vcm), Cc from each output to its
-* fold node. CMFB: outputs averaged by two rhigh strips, compared with vcmref,
-* drawing from the fold nodes. Sign: outp follows inp.
-* ib: 5 uA sourced in by cg_bias. Current at tt: about 200 uA.
+* cg_drv: the output driver's OTA, cg_ota2's circuit for the driver's loops
 .subckt cg_drv vdd vss inp inn outp outn vcmref ib
-* bias: ib diode; 5 uA unit 8u/8u: W/L = 1, and L = 8u keeps the mirrors within about 2 %
-* over the 0.2-0.5 V spread of their drain voltages (2u/2u units put the CMFB 44 mV off,
-* docs/notes/ota2-cm-offset.md)
-XMb0 ib ib vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* tail 20 uA (m=4 of the ib diode's unit; bias mirrors share one draw): the pair runs 10 uA a side
-XM5 tail ib vss vss sg13_lv_nmos w=8u l=8u m=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* pair 40u/1u (4 fingers): weak inversion, gm near 0.27 mS at 10 uA, for noise (the
-* attenuator OTA's input noise reaches the input about 1:1 at gsel 1; 4u/2u gave 97 nV
-* of the 128 nV at tt, docs/notes/noise.md); sigma(Vos) about 0.6 mV (40 um2)
-XM1 f1 inp tail vss sg13_lv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
-XM2 f2 inn tail vss sg13_lv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
-* PMOS bias diode vbp (5 uA) and the folding sources
-XMb1 vbp ib vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* Mpb sits at the fold nodes' Vsd through Mpbc (gate vbpc), so the sources
-* that copy it match its current (low-voltage cascode mirror)
-XMpb npb vbp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMpbc vbp vbpc npb vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* 4 fingers of Mpb's unit (one device, its mismatch that of its whole area): 20 uA = 10 pair + 5 CMFB + 5 fold, Vdsat under the 0.15 V left above f1
-XM3 f1 vbp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
-XM4 f2 vbp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=80u pd=80u
-* cascode gate: vbpc = vdd - 5uA*47k - Vsg(Mpc); Mpc has M3c's current density, so f1 = vdd - 0.23 V (M3 saturated)
-XMb2 vbpc ib vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XRpc vdd npc vss rppd w=1u l=180u
-XMpc vbpc vbpc npc vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* cascodes 5 uA: same W/L as Mpc
-XM3c gp vbpc f1 vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM4c gn vbpc f2 vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* first-stage NMOS loads 5 uA (the ib unit), cascoded for a first-stage gain near 1000;
-* the CMFB acts at f1/f2 instead
-XM7 n7 ib vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM8 n8 ib vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM7c gp vbnc n7 vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM8c gn vbnc n8 vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* cascode gate: a weak diode (1u/4u) at 5 uA sits a Vdsat or two above M7c's Vgs
-XMpbn vbnc vbp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMbnc vbnc vbnc vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* second stage: sinks of W/L = 2 (gp near 0.5-0.6 V, room for the cascoded loads below
-* and the PMOS cascodes above). Loads: 36 squares of 1u rppd (9.4 kOhm) from vdd; at
-* the output level vcm = 0.6 V they carry about 64 uA a side, whose gm drives the 1 pF
-* loads; a resistor's noise, not a PMOS source's.
-XMsp outp gp vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMsn outn gn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRlp vdd outp vss rppd w=1u l=36u
-XRln vdd outn vss rppd w=1u l=36u
-* compensation: Cc 0.34 pF (15u x 15u) from each output to its fold node f1/f2
-* (indirect, as in cg_ota2); with Go = 7 around it the loop crosses near 15 MHz
-XCcp outp f1 cap_cmim w=15u l=15u
-XCcn outn f2 cap_cmim w=15u l=15u
-* CMFB: output average through 2 x 100 kOhm rhigh (a 0.14 uA load per 28 mV of DM swing)
+
+* bias diode
+* Every NMOS mirror below is the 8u/8u unit with 30 kOhm of rppd (1u x 115u, 0.15 V at
+* 5 uA) under it, or a whole multiple of both, so the ratios hold with the degeneration.
+XMb0 ib ib nb0 vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRb0 nb0 vss vss rppd w=1u l=115u
+
+* tail 40 uA
+* Eight units in one device (ng=8) over 8u x 115u: the pair sits at 0.5-0.7 V, so the
+* tail keeps 0.15 V of degeneration and still 0.2 V of Vds at ss_cold.
+XM5 tail ib nt vss sg13_lv_nmos w=64u l=8u ng=8 as=21.8p ad=21.8p ps=130u pd=130u
+XRt nt vss vss rppd w=8u l=115u
+
+* input pair, 20 uA a side
+* 160u/0.5u (16 fingers): W/L 320 puts 20 uA in weak inversion, near the gm/I limit,
+* and 80 um2 keeps the flicker corner under 1 MHz and sigma(Vos) near 0.45 mV
+* (80u/0.5u gave 10.1 nV against 9.4 on ota_en at tt).
+XM1 f1 inp tail vss sg13_lv_nmos w=160u l=0.5u ng=16 as=54.4p ad=54.4p ps=320u pd=320u
+XM2 f2 inn tail vss sg13_lv_nmos w=160u l=0.5u ng=16 as=54.4p ad=54.4p ps=320u pd=320u
+
+* fold tops, 30 uA each
+* A resistor top at 0.25 V of headroom has the noise 4kT I/0.25 V, a PMOS source there
+* 1.85 x 4kT gm with gm/I near 20: about five times more. 32 squares of rppd (8.3 kOhm)
+* carry the pair's 20 uA and the fold's 10 uA, so f1 = vdd - 0.25 V (0.28 V at ss_cold).
+XR3 vdd f1 vss rppd w=2u l=64u
+XR4 vdd f2 vss rppd w=2u l=64u
+
+* PMOS cascodes, 10 uA each
+* The fold node is only R, so the cascode's own noise reaches gp as 1/(1 + gm R): 10 uA
+* rather than 5 gives gm R near 1.3 (10.6 -> 10.1 nV). 20u/2u keeps Vsd within 0.15 V at ss_cold.
+XM3c gp vbpc f1 vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=40u pd=40u
+XM4c gn vbpc f2 vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=40u pd=40u
+
+* bottom loads, 10 uA each
+* Two ib units with their 0.15 V of degeneration: a noise conductance near 1/15 kOhm
+* against the pair's 0.6 mS. No cascode, since the degeneration raises ro fivefold.
+XM7 gp ib n7 vss sg13_lv_nmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=32u pd=32u
+XM8 gn ib n8 vss sg13_lv_nmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=32u pd=32u
+XR7 n7 vss vss rppd w=2u l=115u
+XR8 n8 vss vss rppd w=2u l=115u
+
+* cascode gate replica and CMFB
+* The replica node npc copies a fold node: six top strips in series (6 R) carry 5 uA,
+* 2.5 uA of the replica sink Mb2 and 2.5 uA of the CMFB half M10, so npc = vdd - 30 uA R.
+* Mpc is a quarter cascode at a quarter of its current, so vbpc puts the cascodes at
+* 10 uA when the CMFB is balanced. The CMFB moves vbpc, which is common to both cascodes: its noise and
+* the replica's reach the outputs as common mode only.
+XRpc1 vdd npc1 vss rppd w=2u l=64u
+XRpc2 npc1 npc2 vss rppd w=2u l=64u
+XRpc3 npc2 npc3 vss rppd w=2u l=64u
+XRpc4 npc3 npc4 vss rppd w=2u l=64u
+XRpc5 npc4 npc5 vss rppd w=2u l=64u
+XRpc6 npc5 npc vss rppd w=2u l=64u
+XMpc vbpc vbpc npc vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* half unit: half W/L over twice the degeneration
+XMb2 vbpc ib nb2 vss sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRb2 nb2 vss vss rppd w=1u l=230u
+
+* output CM sense: 2 x 100 kOhm rhigh (a 0.14 uA load per 28 mV of DM swing)
 * loop probes (0 V, wires except in the stb benches, which put their AC there)
 Vlpcm1 outp outpc dc 0
 Vlpcm2 outn outnc dc 0
 XRcp outpc cms vss rhigh w=1u l=74u
 XRcn outnc cms vss rhigh w=1u l=74u
+
+* CMFB pair, tail 5 uA (one unit)
+* Output CM high -> M10 draws more from npc -> vbpc falls -> the cascodes pass more ->
+* gp/gn rise -> the sinks draw more -> the outputs fall. M11 returns to vdd.
+XM12 ctail ib nct vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRct nct vss vss rppd w=1u l=115u
+XM10 npc cms ctail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM11 vdd vcmref ctail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
 * CM-sense attenuator: rhigh 1u x 7.4u (10 kOhm) from cms to vcmref scales the CM loop
 * gain by 10k/(10k + 50k) and leaves the CM operating point where it is (cms = vcmref
-* only when the output CM is vcmref). The driver's CM loop needs it (cg_out); in the
-* attenuator and the TIA the outer CM loops hold the level and the inner loop is weak anyway.
+* only when the output CM is vcmref). The driver has no outer CM loop, and its own
+* CM loop through Rfb needs the cut (docs/notes/out-cm-loops.md).
 XRca cms vcmref vss rhigh w=1u l=7.4u
-* CMFB pair: the vcmref side is split in two halves that draw from the
-* folding nodes f1/f2 (near vdd - 0.23 V, so the pair keeps
-* 0.4 V of Vds); the sensing side returns to vdd. Output CM high -> less drawn
-* from f1/f2 -> gp/gn rise -> sinks draw more -> outputs fall.
-* m=5 (25 uA): the fold sources come out 7 % above their unit (their bias sink Mb1 sits at
-* 0.7 V against the diode's 0.34 V), so the CMFB halves must draw 6.3 uA, not 5, at balance
-XM12 ctail ib vss vss sg13_lv_nmos w=8u l=8u m=5 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM10 vdd cms ctail vss sg13_lv_nmos w=10u l=1u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM11a f1 vcmref ctail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM11b f2 vcmref ctail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* second stage: sinks of W/L = 2, no degeneration (no copies of these sinks)
+* Loads: 36 squares of 1u rppd (9.4 kOhm) from vdd; at the output level vcm = 0.6 V they
+* carry about 64 uA a side, whose gm drives the 1 pF loads.
+XMsp outp gp vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMsn outn gn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRlp vdd outp vss rppd w=1u l=36u
+XRln vdd outn vss rppd w=1u l=36u
+
+* compensation: Cc 1.2 pF (24u x 24u) from each output to its fold node
+* With Go = 7 around it (feedback factor 1/8) the loop crosses at 9-17 MHz over the
+* corners; 18u and 20u left 40-50 deg at ff_hot, the most bias (stb_out); Cc scales
+* with the pair's gm (15u x 15u with the former 10 uA pair).
+XCcp outp f1 cap_cmim w=24u l=24u
+XCcn outn f2 cap_cmim w=24u l=24u
 .ends cg_drv

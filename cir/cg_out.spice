@@ -1,17 +1,4 @@
-* cg_out: 1/x transimpedance stage and the Go driver.
-* TIA: cg_ota2 at the cell level, RF = 9 triode units (kF = RF/R1 = 5/9) from
-* each summing node to the opposite-sign TIA output; its CMFB holds the TIA
-* outputs at vt and a cg_cmamp loop holds the summing nodes at vt by trimming
-* the cancel current, so no DC flows in any RF cell (rule 2, D7, and the
-* second review's case 2). The attenuator copies sink (Isink + ia) from the
-* summing nodes; rppd strips from vdd supply slightly more, and NMOS trim sinks
-* take the rest. Driver: cg_drv with Rin = 6 Ru and Rfb = 42 Ru, Go = 7 (D1:
-* the RF cells see a seventh of the output swing), CMFB to vcm, 1 pF per side
-* in the bench. A = 2 Go (RF/RS)(1 - x)/(1 + x) = 2 x 7 x (5/9)/3 (1/x)(1 - x)/(1 + x) = 2.59 (1/x)(1 - x)/(1 + x).
-* The TIA OTA's CM reference vr is set by an outer loop (cg_cmamp on tp/tn
-* against vt), as in cg_att, so the TIA outputs sit at vt to within the CM
-* amplifier's offset. ib1: TIA OTA, ib2: summing-node CM amplifier, ib3:
-* driver, ib4: TIA output CM amplifier; 5 uA each from cg_bias.
+* cg_out: 1/x transimpedance stage and the Go driver
 .subckt cg_out vdd vss iop ion outp outn vg vt vcm ib1 ib2 ib3 ib4
 * cancel: one 4u x 100u rppd strip (5 Ru, 6.5 kOhm): about 38 uA at vdd - vt = 0.25 V,
 * some 25 % above the copies' 31 uA (the attenuator OTA's sinks), so that the trim sinks
@@ -32,10 +19,16 @@ XCcg cmg vss cap_cmim w=36u l=36u
 * RF from iop to tn and from ion to tp closes the loop with negative feedback
 Vlpt1 iop iopf dc 0
 Vlpt2 ion ionf dc 0
-* TIA compensation cw = 49u (3.6 pF), scaled with the pair's gm as the attenuator's (with
-* the old 4u/2u pair: 22u left the TIA DM loop 38 deg at gsel 0, 26u 56 deg)
-Xtia vdd vss iopf ionf tp tn gtp gtn vr ib1 cg_ota2 cw=49u
-* TIA output CM loop (case 2 of the second review): tp/tn average above vt -> vr down
+* TIA OTA: output stage at about twice its peak signal current (D17): loads of 14 squares
+* (3.7 kOhm, about 67 uA a side at vt), 16u/1u sinks over 2u x 4u of rppd.
+* Compensation: plain Miller, 28u x 28u (1.6 pF) from each output to its gp/gn through a
+* 30-square nulling strip (8 kOhm, a left-half-plane zero near the crossing). The RF
+* cells load the output with a few pF, and the cascode-source compensation of the
+* attenuator's instance (cw) left complex poles near 30 MHz here (stb_out, ss_cold,
+* gsel 0: -9 deg), so cw and cg are 1u squares, about 2 fF, in this instance.
+* docs/notes/tia-compensation.md gives the sweep.
+Xtia vdd vss iopf ionf tp tn gtp gtn vr ib1 cg_ota2 cw=1u cg=1u cm=28u lz=30u lload=14u wsink=16u lsdeg=4u
+* TIA output CM loop: tp/tn average above vt -> vr down
 Vlpo1 tp tpc dc 0
 Vlpo2 tn tnc dc 0
 Xcmt vdd vss tpc tnc vt cmo ib4 cg_cmamp
@@ -65,6 +58,10 @@ XRFn8 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFn9 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFn10 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFn11 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
+* Cf across each RF, 30u x 30u (1.8 pF): its zero offsets the summing-node pole in the
+* TIA's feedback factor at gsel 1 (20u left the loop at 41 deg at ss_cold, gsel 1)
+XCfp iop tn cap_cmim w=30u l=30u
+XCfn ion tp cap_cmim w=30u l=30u
 * driver: Rin one 4u x 120u strip, Rfb seven of the same in series (Go = 7, a ratio of like strips)
 XRinp tn dp vss rppd w=4u l=60u
 XRinn tp dn vss rppd w=4u l=60u
@@ -87,7 +84,7 @@ XRfbn6 fbn5 fbn6 vss rppd w=4u l=60u
 XRfbn7 fbn6 outpf vss rppd w=4u l=60u
 Vlpd4 outp outpf dc 0
 * driver OTA: dp drives inp, so outn falls as dp rises; Rfb from outn back to dp.
-* Feedback factor 1/8: cg_drv's Cc is 0.34 pF, for a GBW near 8 x 10 MHz.
+* Feedback factor 1/8 (cg_drv's Cc is set there).
 Vlpd1 dp dpf dc 0
 Vlpd2 dn dnf dc 0
 * its CM loop (CMFB plus the Rfb path to its own inputs) had a loop gain near 800 and

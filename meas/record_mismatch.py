@@ -1,4 +1,4 @@
-"""Record of the gain law under the fixed mismatch seeds (second review, case 4).
+"""Record of the gain law under the fixed mismatch seeds (design review, P4).
 
 Usage: python3 -m meas.record_mismatch SPEC_DIR OUT.md, where SPEC_DIR is the folder that
 `signoff sim signoff/cusp-gain.toml gainlaw --corner tt --samples 30` leaves

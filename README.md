@@ -2,18 +2,18 @@
 
 cusp-gain is a dB-linear variable-gain amplifier for the baseband AGC of a
 low-IF 2.4 GHz receiver, on IHP SG13G2 sg13_lv devices at 1.08-1.32 V and
--40..85 C. Its gain runs from about +20 to -12 dB against one control voltage
-vc, held to a straight line in dB by the pseudo-exponential law
-A = K (1/x)(1 - x)/(1 + x) with x = R2/R1 = vc/(2 vref): R1 is a PMOS triode
-cell whose gate is servoed by a replica against rppd references, so x follows
-vc by ratios alone, with no trim.
+-40..85 C. You set its gain, from about +19 to -12 dB at typical (+20 to -10 dB
+is the design's nominal range), with one control voltage vc; the gain holds to a
+straight line in dB by the pseudo-exponential law A = K (1/x)(1 - x)/(1 + x)
+with x = R2/R1 = vc/(2 vref). R1 is a PMOS triode cell whose gate is servoed by
+a replica against rppd references, so x follows vc by ratios alone, with no trim.
 
 ```
                  vref  vc                      bias: cg_bias (beta multiplier on rppd,
-                   |    |                      Vgs/R share, start-up), 8 x 5 uA
+                   |    |                      half PTAT, half Vgs/R), 8 x 5 uA
              +-----v----v-----+  vg, vt
              | cg_ctrl        |------------------------------+
-             | /4 dividers,   |  vg: triode gates (33 units)  |
+             | /3 dividers,   |  vg: triode gates             |
              | V-to-I, replica|  vt = vdd - 0.25 V            |
              +----------------+                               |
                     | vg, vt                                  v
@@ -27,7 +27,9 @@ vc by ratios alone, with no trim.
          (cg_core = cg_ctrl + cg_att: the unit to be drawn)
 ```
 
-A = 2 Go (RF/RS)(1 - x)/(1 + x), RF = (5/9) R1, RS = 3 R2, Go = 7: K = 2.59.
+A = 2 Go (RF/RS_eff)(1 - x)/(1 + x) with RF = (5/11) R1 (eleven RF units against
+five R1 units), RS_eff = 2.72 R2 (two Ru strips and the pair's 2/gm) and Go = 7:
+K = 2.34 by design. `docs/blocks.md` tells you what each block does.
 
 ## Results
 

@@ -1,0 +1,61 @@
+# cusp-gain blocks
+
+This page tells you what each subcircuit in `cir/` does and how the blocks meet. The
+reasons for each device's size stand beside the device in its file; the figures come
+from the runs that the datasheet names.
+
+## cusp_gain (top)
+
+You drive `inp`/`inn` differentially at 0.90 V of common mode and read `outp`/`outn`
+into up to 1 pF a side at `vcm`. `vc` against `vref` sets the gain. The chain is
+cg_vi, then cg_att (inside cg_core, with cg_ctrl), then cg_out; cg_bias feeds every
+block 5 uA.
+
+## cg_vi: the V-to-I input stage
+
+A degenerated NMOS pair turns the input voltage into the currents ip/in, i = vid/RS_eff.
+RS is two Ru strips, matched to R2 in cg_att, with one 240 uA tail at its centre tap;
+a cg_cmamp loop holds ip/in at the cell level vt. kS' = RS_eff/R2 is about 2.7.
+
+## cg_att: the current-mode attenuator
+
+From each of ip/in, R2 (one Ru) goes to its own virtual ground and R1 (five triode unit
+cells on vg, wells on vt) to the opposite one, so ia = i (R1 - R2)/(R1 + R2) =
+i (1 - x)/(1 + x). cg_ota2 holds the virtual grounds vgp/vgn at vt: its DM loop runs
+through its sinks, and copies of the sinks (same size, gates on gp/gn, drains at the
+TIA's summing nodes, which also sit at vt) hand the sink currents on to cg_out. The law
+needs Gm (R1 + R2) >> 1. The OTA's own CMFB has a few tens of mV of systematic offset,
+so an outer loop (cg_cmamp) senses vgp/vgn against vt and sets the OTA's CM reference.
+
+## cg_ctrl: the replica-servoed control generator
+
+cg_ctrl makes the gate line vg from vc and vref so that a replica triode cell holds
+x = R2/R1 on a straight line in vc, and it makes vt = vdd - 0.25 V for every block.
+
+## cg_out: the 1/x transimpedance stage and the Go driver
+
+The TIA (cg_ota2 at the cell level) turns ia into a voltage across RF, eleven triode
+units in parallel on the same gate line as R1 (kF = RF/R1 = 5/11), from each summing
+node to the opposite-sign TIA output. Its CMFB holds the TIA outputs at vt, and a
+cg_cmamp loop holds the summing nodes at vt by trimming the cancel current, so no DC
+flows in any RF cell. The copies sink (Isink + ia) from the summing nodes; rppd strips
+from vdd supply slightly more, and NMOS trim sinks take the rest. The driver, cg_drv,
+has Rin = 6 Ru and Rfb = 42 Ru around it (Go = 7, so the RF cells see a seventh of the
+output swing) and a CMFB to vcm. The whole gain is
+A = 2 Go (RF/RS)(1 - x)/(1 + x) = K (1/x)(1 - x)/(1 + x), with K = 2 x 7 x (5/11)/kS'.
+
+## cg_ota2 and cg_drv: the OTAs
+
+Both are fully differential two-stage OTAs for inputs at vt. The first stage is an NMOS
+pair folded at rppd tops into PMOS cascodes, with degenerated tail, loads and mirrors;
+its CMFB moves the cascodes' shared gate, so its noise reaches the outputs as common
+mode only. The second stage is NMOS sinks into rppd loads. The attenuator's instance and
+the TIA's are sized apart by instance parameters: cascode-source compensation (cw) in
+the attenuator, plain Miller with a nulling strip (cm, lz) in the TIA. cg_drv is the
+same first stage with its own output stage, CM-sense attenuator and compensation.
+
+## cg_cmamp and cg_bias
+
+cg_cmamp is the small CM amplifier of the four CM loops. cg_bias is a beta multiplier
+whose current, mixed half PTAT and half Vgs/R, gives eight 5 uA outputs; the mix keeps
+the OTAs' weak-inversion gm within about 1.45 x over the corners.
