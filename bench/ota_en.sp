@@ -18,22 +18,30 @@ XMd6 ib6 ib6 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMd7 ib7 ib7 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMd8 ib8 ib8 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* attenuator OTA (default sizes)
+* attenuator OTA with cg_att's compensation
 Vida vdd vdda 0
 Vna inna aop dc 0 ac 1
 Vpa inpa aon dc 0
-Xa vdda 0 inpa inna aop aon agp agn avr iba cg_ota2
+Xa vdda 0 inpa inna aop aon agp agn acp acn avr iba cg_ota2
+XCap aop acp cap_cmim w=32u l=32u
+XCan aon acn cap_cmim w=32u l=32u
+XCgap agp 0 cap_cmim w=14u l=14u
+XCgan agn 0 cap_cmim w=14u l=14u
 XR2p aop vt 0 rppd w=4u l=20u
 XR2n aon vt 0 rppd w=4u l=20u
 Cla aop 0 1.5p
 Cln aon 0 1.5p
 Bacm avr 0 v = v(vt) - 100*((v(aop)+v(aon))/2 - v(vt))
 
-* TIA OTA (cg_out's instance sizes)
+* TIA OTA with cg_out's instance sizes and Miller compensation
 Vidt vdd vddt 0
 Vnt innt top dc 0 ac 0
 Vpt inpt ton dc 0
-Xt vddt 0 inpt innt top ton tgp tgn tvr ibt cg_ota2 cw=1u cg=36u lload=14u wsink=16u lsdeg=4u
+Xt vddt 0 inpt innt top ton tgp tgn tcp tcn tvr ibt cg_ota2 lload=14u wsink=16u lsdeg=4u
+XCmtp top tzp cap_cmim w=28u l=28u
+XCmtn ton tzn cap_cmim w=28u l=28u
+XRztp tzp tgp 0 rppd w=1u l=30u
+XRztn tzn tgn 0 rppd w=1u l=30u
 XRip top vt 0 rppd w=4u l=60u
 XRin ton vt 0 rppd w=4u l=60u
 Ctp top 0 1p

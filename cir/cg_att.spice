@@ -20,9 +20,15 @@ XR1n5 in vg vgp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 * loop probes (0 V, wires except in the stb benches): feedback to the OTA inputs
 Vlpa vgp vgpf dc 0
 Vlpb vgn vgnf dc 0
-* attenuator OTA: cascode-source compensation, 32u x 32u (2 pF): the loop crosses at
+* attenuator OTA: cascode-source compensation, 32u x 32u (2 pF) from each virtual ground
+* to the OTA's load cascode source on its side (cp under gp, which drives vgp): the loop crosses at
 * 4-24 MHz over the corners with 63 deg or more (stb_att); 40u took bandwidth at ff_hot_lowv
-Xota vdd vss vgnf vgpf vgp vgn gp gn vr ib cg_ota2 cw=32u
+Xota vdd vss vgnf vgpf vgp vgn gp gn cp cn vr ib cg_ota2
+XCcp vgp cp cap_cmim w=32u l=32u
+XCcn vgn cn cap_cmim w=32u l=32u
+* dominant pole on the OTA's gp/gn: 14u x 14u (0.4 pF) each
+XCgp gp vss cap_cmim w=14u l=14u
+XCgn gn vss cap_cmim w=14u l=14u
 * outer CM loop: vgp/vgn average above vt -> cmo up -> more current in Mls -> vr down
 Vlpo1 vgp vgpc dc 0
 Vlpo2 vgn vgnc dc 0

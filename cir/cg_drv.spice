@@ -1,37 +1,10 @@
 * cg_drv: the output driver's OTA, cg_ota2's circuit for the driver's loops
 .subckt cg_drv vdd vss inp inn outp outn vcmref ib
 
-* bias diode
-* Every NMOS mirror below is the 8u/8u unit with 30 kOhm of rppd (1u x 115u, 0.15 V at
-* 5 uA) under it, or a whole multiple of both, so the ratios hold with the degeneration.
-XMb0 ib ib nb0 vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XRb0 nb0 vss vss rppd w=1u l=115u
-
-* tail 40 uA
-* Eight units in one device (ng=8) over 8u x 115u: the pair sits at 0.5-0.7 V, so the
-* tail keeps 0.15 V of degeneration and still 0.2 V of Vds at ss_cold.
-XM5 tail ib nt vss sg13_lv_nmos w=64u l=8u ng=8 as=21.8p ad=21.8p ps=130u pd=130u
-XRt nt vss vss rppd w=8u l=115u
-
-* input pair, 20 uA a side
-* 160u/0.5u (16 fingers): W/L 320 puts 20 uA in weak inversion, near the gm/I limit,
-* and 80 um2 keeps the flicker corner under 1 MHz and sigma(Vos) near 0.45 mV
-* (80u/0.5u gave 10.1 nV against 9.4 on ota_en at tt).
-XM1 f1 inp tail vss sg13_lv_nmos w=160u l=0.5u ng=16 as=54.4p ad=54.4p ps=320u pd=320u
-XM2 f2 inn tail vss sg13_lv_nmos w=160u l=0.5u ng=16 as=54.4p ad=54.4p ps=320u pd=320u
-
-* fold tops, 30 uA each
-* A resistor top at 0.25 V of headroom has the noise 4kT I/0.25 V, a PMOS source there
-* 1.85 x 4kT gm with gm/I near 20: about five times more. 32 squares of rppd (8.3 kOhm)
-* carry the pair's 20 uA and the fold's 10 uA, so f1 = vdd - 0.25 V (0.28 V at ss_cold).
-XR3 vdd f1 vss rppd w=2u l=64u
-XR4 vdd f2 vss rppd w=2u l=64u
-
-* PMOS cascodes, 10 uA each
-* The fold node is only R, so the cascode's own noise reaches gp as 1/(1 + gm R): 10 uA
-* rather than 5 gives gm R near 1.3 (10.6 -> 10.1 nV). 20u/2u keeps Vsd within 0.15 V at ss_cold.
-XM3c gp vbpc f1 vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=40u pd=40u
-XM4c gn vbpc f2 vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=40u pd=40u
+* first stage: cg_ota2's folded pair with its cascode-gate CMFB; 20u/2u cascodes,
+* since gp sits on the bare loads below (no load cascodes) and 20u keeps their Vsd
+* within 0.15 V at ss_cold
+Xfs vdd vss inp inn f1 f2 gp gn cms vcmref ib cg_ota_fs wc=20u ngc=2 lpc=4u
 
 * bottom loads, 10 uA each
 * Two ib units with their 0.15 V of degeneration: a noise conductance near 1/15 kOhm
@@ -41,37 +14,12 @@ XM8 gn ib n8 vss sg13_lv_nmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=32u pd=32u
 XR7 n7 vss vss rppd w=2u l=115u
 XR8 n8 vss vss rppd w=2u l=115u
 
-* cascode gate replica and CMFB
-* The replica node npc copies a fold node: six top strips in series (6 R) carry 5 uA,
-* 2.5 uA of the replica sink Mb2 and 2.5 uA of the CMFB half M10, so npc = vdd - 30 uA R.
-* Mpc is a quarter cascode at a quarter of its current, so vbpc puts the cascodes at
-* 10 uA when the CMFB is balanced. The CMFB moves vbpc, which is common to both cascodes: its noise and
-* the replica's reach the outputs as common mode only.
-XRpc1 vdd npc1 vss rppd w=2u l=64u
-XRpc2 npc1 npc2 vss rppd w=2u l=64u
-XRpc3 npc2 npc3 vss rppd w=2u l=64u
-XRpc4 npc3 npc4 vss rppd w=2u l=64u
-XRpc5 npc4 npc5 vss rppd w=2u l=64u
-XRpc6 npc5 npc vss rppd w=2u l=64u
-XMpc vbpc vbpc npc vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* half unit: half W/L over twice the degeneration
-XMb2 vbpc ib nb2 vss sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRb2 nb2 vss vss rppd w=1u l=230u
-
 * output CM sense: 2 x 100 kOhm rhigh (a 0.14 uA load per 28 mV of DM swing)
 * loop probes (0 V, wires except in the stb benches, which put their AC there)
 Vlpcm1 outp outpc dc 0
 Vlpcm2 outn outnc dc 0
 XRcp outpc cms vss rhigh w=1u l=74u
 XRcn outnc cms vss rhigh w=1u l=74u
-
-* CMFB pair, tail 5 uA (one unit)
-* Output CM high -> M10 draws more from npc -> vbpc falls -> the cascodes pass more ->
-* gp/gn rise -> the sinks draw more -> the outputs fall. M11 returns to vdd.
-XM12 ctail ib nct vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XRct nct vss vss rppd w=1u l=115u
-XM10 npc cms ctail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM11 vdd vcmref ctail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * CM-sense attenuator: rhigh 1u x 7.4u (10 kOhm) from cms to vcmref scales the CM loop
 * gain by 10k/(10k + 50k) and leaves the CM operating point where it is (cms = vcmref
@@ -90,7 +38,14 @@ XRln vdd outn vss rppd w=1u l=36u
 * compensation: Cc 1.2 pF (24u x 24u) from each output to its fold node
 * With Go = 7 around it (feedback factor 1/8) the loop crosses at 9-17 MHz over the
 * corners; 18u and 20u left 40-50 deg at ff_hot, the most bias (stb_out); Cc scales
-* with the pair's gm (15u x 15u with the former 10 uA pair).
+* with the pair's gm (15u x 15u with the former 10 uA pair). On the fold nodes Cc also
+* passes the pair's current forward to the output (docs/notes/ota-first-stage.md); the
+* driver keeps it there, since it has no load cascodes whose sources could take Cc, and
+* its loops keep 63 deg at the worst corner (stb_out).
 XCcp outp f1 cap_cmim w=24u l=24u
 XCcn outn f2 cap_cmim w=24u l=24u
+
+* wire estimates
+Cw_gp gp vss 3f
+Cw_gn gn vss 3f
 .ends cg_drv

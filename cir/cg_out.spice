@@ -24,10 +24,14 @@ Vlpt2 ion ionf dc 0
 * Compensation: plain Miller, 28u x 28u (1.6 pF) from each output to its gp/gn through a
 * 30-square nulling strip (8 kOhm, a left-half-plane zero near the crossing). The RF
 * cells load the output with a few pF, and the cascode-source compensation of the
-* attenuator's instance (cw) left complex poles near 30 MHz here (stb_out, ss_cold,
-* gsel 0: -9 deg), so cw and cg are 1u squares, about 2 fF, in this instance.
+* attenuator's OTA left complex poles near 30 MHz here (stb_out, ss_cold, gsel 0:
+* -9 deg), so this instance has no capacitor on its cascode sources or on gtp/gtn.
 * docs/notes/tia-compensation.md gives the sweep.
-Xtia vdd vss iopf ionf tp tn gtp gtn vr ib1 cg_ota2 cw=1u cg=1u cm=28u lz=30u lload=14u wsink=16u lsdeg=4u
+Xtia vdd vss iopf ionf tp tn gtp gtn tcp tcn vr ib1 cg_ota2 lload=14u wsink=16u lsdeg=4u
+XCmp tp nzp cap_cmim w=28u l=28u
+XCmn tn nzn cap_cmim w=28u l=28u
+XRzp nzp gtp vss rppd w=1u l=30u
+XRzn nzn gtn vss rppd w=1u l=30u
 * TIA output CM loop: tp/tn average above vt -> vr down
 Vlpo1 tp tpc dc 0
 Vlpo2 tn tnc dc 0

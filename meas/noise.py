@@ -5,8 +5,8 @@ inoise_spectrum, onoise_spectrum and one onoise_<device> vector per noisy device
 vn_nv (input-referred density in nV/rtHz, judged), then for each group (the block a device
 sits in, from its hierarchical name) its share of the output noise power in per cent and its
 input-referred density (vn_GROUP_nv = sqrt(group power) / gain). Rin, Rfb, the cancel strips,
-the trim sinks and the level shifts are groups of their own. Fails if the groups do not add up
-to the total within 1 %.
+the trim sinks and the level shifts are groups of their own; the TIA's nulling strips count
+with its OTA. Fails if the groups do not add up to the total within 1 %.
 """
 import math
 import sys
@@ -20,7 +20,7 @@ GROUPS = [("vi_cm", ("xvi.xcm.",)), ("vi", ("xvi.",)),
           ("att_cm", ("xatt.xcma.",)), ("att_ota", ("xatt.xota.",)),
           ("att_copies", ("xatt.xmc",)), ("att_ls", ("xatt.xmls", "xatt.xrls")),
           ("att", ("xatt.",)), ("ctrl", ("xctrl.",)),
-          ("out_tia", ("xout.xtia.",)), ("out_drv", ("xout.xdrv.",)),
+          ("out_tia", ("xout.xtia.", "xout.xrz")), ("out_drv", ("xout.xdrv.",)),
           ("out_cm", ("xout.xcm",)), ("out_rfb", ("xout.xrfb",)), ("out_rf", ("xout.xrf",)),
           ("out_rin", ("xout.xrin",)), ("out_cancel", ("xout.xrca",)),
           ("out_trim", ("xout.xmt",)), ("out_ls", ("xout.xmls", "xout.xrls")),

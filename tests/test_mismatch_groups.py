@@ -2,7 +2,7 @@
 import pytest
 
 from meas import MeasError
-from meas.mismatch_groups import BEGIN, END, group_of, read_subckts, sample_values, splice, uniquify
+from meas.mismatch_groups import BEGIN, END, group_of, markers, read_subckts, sample_values, splice, uniquify
 
 NETLIST = """* test
 .subckt leaf a b
@@ -56,12 +56,15 @@ def write_log(root, k, text):
 
 
 def test_sample_values(tmp_path):
-    """Values are read per sample; a transient op is counted, a missing value fails."""
+    """Values are read per sample; a transient op is counted, an ngspice failure is listed,
+    a log with neither value nor error fails."""
     write_log(tmp_path, 1, "gain_db = 2.0\n")
     write_log(tmp_path, 2, "Note: Transient op started\ngain_db = 2.5\n")
-    values, fallback = sample_values(str(tmp_path), "midgain", "gain_db")
+    write_log(tmp_path, 4, "Note: Transient op started\nError: Transient op failed, timestep too small\n")
+    values, fallback, failed = sample_values(str(tmp_path), "midgain", "gain_db")
     assert values == {1: 2.0, 2: 2.5}
-    assert fallback == [2]
+    assert fallback == [2, 4]
+    assert failed == [4]
     write_log(tmp_path, 3, "nothing\n")
     with pytest.raises(MeasError):
         sample_values(str(tmp_path), "midgain", "gain_db")
@@ -77,3 +80,7 @@ def test_splice_replaces_section(tmp_path):
     assert text.count(BEGIN) == 1
     assert "two" in text and "one" not in text
     assert text.startswith("# Title")
+    begin, end = markers("make mismatch-offset")
+    splice(str(note), begin + "\noffset\n" + end)
+    text = note.read_text()
+    assert "two" in text and "offset" in text

@@ -110,10 +110,10 @@ stops with a clear message if a tool of the machine is missing.
 
 ## Layout of the repository
 
-- `cir/` one block a file: `cg_bias`, `cg_ctrl`, `cg_vi`, `cg_ota2`, `cg_cmamp`,
-  `cg_drv` (leaf cells, listed in the configuration), `cg_att`, `cg_out`,
-  `cg_core` and `cusp_gain` (parents, included by the benches through
-  `bench/top.inc`).
+- `cir/` one block a file: `cg_bias`, `cg_ctrl`, `cg_ota_fs` (the OTAs' first
+  stage), `cg_ota2`, `cg_drv`, `cg_cmamp` (leaf cells, listed in the
+  configuration), `cg_vi`, `cg_att`, `cg_out`, `cg_core` and `cusp_gain`
+  (parents, included by the benches through `bench/top.inc`).
 - `bench/` one ngspice deck a bench; `nominal.inc` holds the bench conditions
   and the gsel-to-vc map.
 - `meas/` measurement code (raw reader, minimax line and window, -3 dB corner,

@@ -44,15 +44,23 @@ has Rin = 6 Ru and Rfb = 42 Ru around it (Go = 7, so the RF cells see a seventh 
 output swing) and a CMFB to vcm. The whole gain is
 A = 2 Go (RF/RS)(1 - x)/(1 + x) = K (1/x)(1 - x)/(1 + x), with K = 2 x 7 x (5/11)/kS'.
 
-## cg_ota2 and cg_drv: the OTAs
+## cg_ota_fs, cg_ota2 and cg_drv: the OTAs
 
-Both are fully differential two-stage OTAs for inputs at vt. The first stage is an NMOS
-pair folded at rppd tops into PMOS cascodes, with degenerated tail, loads and mirrors;
-its CMFB moves the cascodes' shared gate, so its noise reaches the outputs as common
-mode only. The second stage is NMOS sinks into rppd loads. The attenuator's instance and
-the TIA's are sized apart by instance parameters: cascode-source compensation (cw) in
-the attenuator, plain Miller with a nulling strip (cm, lz) in the TIA. cg_drv is the
-same first stage with its own output stage, CM-sense attenuator and compensation.
+Both OTAs are fully differential two-stage OTAs for inputs at vt, and both are built on
+one first stage, cg_ota_fs: an NMOS pair folded at rppd tops into PMOS cascodes, with
+degenerated tail and mirrors; its CMFB moves the cascodes' shared gate, so its noise
+reaches the outputs as common mode only. Its parameters set the cascodes' width and
+the gate replica's length.
+
+cg_ota2 adds degenerated NMOS loads with cascodes, whose sources cp/cn are ports, and a
+second stage of NMOS sinks into rppd loads; the instance parameters lload, wsink and
+lsdeg size that stage. It carries no compensation: each block places its own for the
+loop it closes. The attenuator puts cascode-source capacitors from its virtual grounds
+to cp/cn and a shunt on gp/gn; the TIA puts Miller capacitors with nulling strips from
+its outputs to gp/gn.
+
+cg_drv adds bare degenerated loads, an undegenerated output stage, a CM-sense
+attenuator and its Miller capacitors to the fold nodes.
 
 ## cg_cmamp and cg_bias
 

@@ -11,7 +11,7 @@ fold nodes: it moves the cascode gate vbpc, which both cascodes share, so its no
 the replica's reach the outputs as common mode only. The attenuator's sinks (4u/2u,
 about 31 uA) and their copies in cg_att carry the same 2u x 24u strip (about 0.1 V).
 
-| instance | cw | lload | wsink | lsdeg | sink current |
+| instance (first cut) | cw | lload | wsink | lsdeg | sink current |
 |---|---|---|---|---|---|
 | attenuator (defaults) | 80u | 30u | 4u | 24u | about 31 uA |
 | TIA | 84u | 20u | 6u | 4u | about 48 uA |
@@ -63,3 +63,23 @@ load cascodes' sources, as above); the TIA's uses plain Miller with a nulling st
 (tia-compensation.md); cg_drv's Cc is 24u. In the sign-off run named in the datasheet
 (schematic): noise 34.7 nV/rtHz at tt, every stability row met (stb_out 57.2 deg at
 ss_cold, gsel 0), bandwidth 6.51 MHz at ff_hot_lowv (missed), offset sigma 2.23 mV.
+
+## One first stage, compensation in the blocks
+
+**Seen.** cg_drv repeated cg_ota2's first stage line for line (a second copy to keep in
+step), and cg_ota2 carried three compensation networks, of which each instance left two
+as 1u squares (about 2 fF each) that a layout would still have had to draw.
+
+**Fix.** The first stage is one subcircuit, `cg_ota_fs` (pair, tail, rppd tops, PMOS
+cascodes of width wc, the cascode-gate replica and the CMFB pair); cg_ota2 and cg_drv
+instantiate it (wc 40u and 20u). cg_ota2 brings out its load cascodes' sources cp/cn and
+holds no compensation: cg_att places the 32u cascode-source capacitors and the 14u
+shunts on gp/gn, cg_out the TIA's 28u Miller capacitors with their 30-square nulling
+strips. The circuit is the same apart from the removed squares and 3 fF wire estimates
+on cg_drv's gp/gn. Schematic, `signoff sim` at tt, against the committed circuit before
+the change: bw 14.55 MHz (14.47 before), stb_att least 68.19 deg (68.24), stb_out least
+59.56 deg (59.57); at ff_hot_lowv bw 6.52 MHz (6.51) and stb_out 70.5 deg.
+
+**Still as it was.** cg_drv keeps its Cc on the fold nodes, the feedforward path named
+above: it has no load cascodes whose sources could take Cc, and its loops keep 63 deg
+at the worst corner (stb_out), so the driver was not redesigned for it.
