@@ -62,7 +62,10 @@ The attenuator's instance keeps the cascode-source compensation at cw 32u (the N
 load cascodes' sources, as above); the TIA's uses plain Miller with a nulling strip
 (tia-compensation.md); cg_drv's Cc is 24u. In the sign-off run named in the datasheet
 (schematic): noise 34.7 nV/rtHz at tt, every stability row met (stb_out 57.2 deg at
-ss_cold, gsel 0), bandwidth 6.51 MHz at ff_hot_lowv (missed), offset sigma 2.23 mV.
+ss_cold, gsel 0), bandwidth 6.52 MHz at ff_hot_lowv (missed), offset sigma 1.92 mV (2.23 before
+the first stage became one subcircuit; the circuit is nearly the same, and a removed or
+added device changes the values that the seeds draw for the devices after it, as
+mismatch.md notes).
 
 ## One first stage, compensation in the blocks
 
