@@ -2,7 +2,7 @@
 import pytest
 
 from meas import MeasError
-from meas.mismatch_groups import BEGIN, END, group_of, markers, read_subckts, sample_values, splice, uniquify
+from meas.mismatch_groups import group_of, markers, read_subckts, sample_values, splice, uniquify
 
 NETLIST = """* test
 .subckt leaf a b
@@ -68,6 +68,9 @@ def test_sample_values(tmp_path):
     write_log(tmp_path, 3, "nothing\n")
     with pytest.raises(MeasError):
         sample_values(str(tmp_path), "midgain", "gain_db")
+
+
+BEGIN, END = markers("make mismatch")
 
 
 def test_splice_replaces_section(tmp_path):
