@@ -1,0 +1,1 @@
+"""Layout scripts of the drawn core"""
