@@ -1,0 +1,92 @@
+# cusp-gain layout checks
+
+The drawn core (`cg_core`) must meet every rule of the kit. Two of them are easily
+broken in a dense analog core and are watched while it is drawn: LU.b, the reach of
+substrate ties around N+ areas, and the spacing beside wide metal. `layout/rules.py` measures both on
+the flattened layout with klayout.db, so you can run it on every draft of the core. It
+does not replace the kit's DRC deck, which still has to pass.
+
+## Running the check
+
+You run it with the KLayout Python interpreter on a GDS file and its top cell:
+
+    $PYTHON_EXE layout/rules.py build/layout/cg_core.gds cg_core
+
+Progress is printed on stderr as each rule runs. The figures are printed on stdout, one
+`name = number` a line, and a verdict line follows them (`verdict: PASS`, or
+`verdict: FAIL` with the figures that break a rule).
+
+| Exit status | Meaning |
+|---|---|
+| 0 | every rule holds |
+| 1 | at least one rule is broken |
+| 2 | the check cannot run (a missing file or cell, an unreadable or empty layout, an error in the script), and no figure is printed |
+
+The tests in `tests/test_rules.py` draw small cases and run under `python3 -m pytest`
+with any interpreter that imports both klayout.db and pytest. `$PYTHON_EXE` has klayout
+but no pytest.
+
+## LU.b: substrate ties
+
+Every part of an N+ area outside an n-well must lie within 20 um of a substrate tie.
+The layers are derived as the kit's KLayout DRC deck derives them:
+
+| Derived layer | Drawn layers |
+|---|---|
+| p-well | the cell's extent, less PWell:block, NWell and the 1 nm rim of DigiSub |
+| N+ area | Activ not covered by pSD or nSD:block, in the p-well |
+| substrate tie | Activ covered by pSD, in the p-well |
+
+Note that nSD itself takes no part, because every Activ outside pSD counts as N+. The
+distance is Euclidean. A tie's reach is grown with a 128-corner polygon inscribed in the
+circle, so a distance can be overstated by 0.03 % but is never understated.
+
+| Figure | Meaning |
+|---|---|
+| `lub_max_um` | largest distance from any part of an N+ area to its nearest tie (um, to 5 nm), 0 when there is no N+ area and inf when there is no tie |
+| `lub_violations` | number of N+ areas with any part farther than 20 um from every tie |
+
+## Wide-metal spacing
+
+A line wider than the width limit must keep the space to any metal of its layer where
+the two run side by side for longer than the run limit. A line counts as wide where it
+survives a shrink by half the width limit and the grow back.
+
+| Layer | Kit rule | Wider than (um) | Run above (um) | Space at least (um) |
+|---|---|---|---|---|
+| Metal1 | M1.e | 0.3 | 1 | 0.22 |
+| Metal1 | M1.f | 10 | 10 | 0.6 |
+| Metal2 to Metal5 | Mn.e | 0.39 | 1 | 0.24 |
+| Metal2 to Metal5 | Mn.f | 10 | 10 | 0.6 |
+| TopMetal2 | TM2.bR | 5 | 50 | 5 |
+
+TM2.bR is a recommended rule of the kit, and TopMetal2 inside an inductor area (IND) is
+not taken as wide. Spaces are measured with the projection metric, so only the parts of
+two edges that face each other count. The run is the projected length of one edge onto
+the other.
+
+| Figure | Meaning |
+|---|---|
+| `wide_space_m1_violations` | number of violating areas on Metal1, M1.e and M1.f together |
+| `wide_space_m2_violations` to `wide_space_m5_violations` | the same on Metal2 to Metal5 |
+| `wide_space_tm2_violations` | the same on TopMetal2 |
+
+Two edges closer than the space make one violating area, whichever of the two lines is
+the wide one. The minimum width and space rules of each layer are left to the kit's deck.
+
+## Differences from the kit's deck
+
+The rule values are the kit's own (KLayout DRC deck, sections 5.16 Metal1, 5.17 Metaln,
+5.25 TopMetal2 and 7.2 Latch-up), and a test compares them with the deck's rule values.
+The check is stricter than the deck in two places, both seen with KLayout 0.30.8:
+
+- The deck's LU.b flags an N+ area only when no part of it lies within 20 um of a tie,
+  and it grows the ties in 0.5 um octagon steps. An N+ strip 40 um long with a tie at
+  one end passes the deck. `rules.py` judges every part of the area, as the rule's text
+  asks, so the strip fails.
+- The deck checks each layer against its own wide part with shielding on, so the edges
+  of a wide line shield the gap between two wide lines from the check. Only a wide line
+  beside a narrow one is found, and two 0.5 um Metal2 lines 0.22 um apart pass the deck.
+  `rules.py` checks without shielding. The gap is reported to the kit's maintainers in the
+  open IHP Open PDK issue "[KLayout][DRC] Mn.{e,f}: doesn't account for spacing between
+  metals that reach width threshold".
