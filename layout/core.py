@@ -30,6 +30,7 @@ PITCH = 0.6
 VIA = 0.19
 RES_MAX = 60.0       # longest strip segment; longer strips are cut into equal series segments
 GAP = 1.6            # space between devices in a row
+X_ROWS = 2.0         # left end of every row
 WELL_GAP = 3.0       # space between wells of different bulk nets
 
 
@@ -343,7 +344,7 @@ class Row:
         self.top = 0.0
 
 
-def place_row(cv, row, x_start, y_base):
+def place_row(cv, row, x_start, y_base, quiet=False):
     cv.oy = y_base
     x = x_start
     top = 0.0
@@ -381,7 +382,7 @@ def place_row(cv, row, x_start, y_base):
             term, px, py = pin[0], pin[1], pin[2]
             layer = pin[3] if len(pin) > 3 else "m1"
             row.pins.append((part.nets[term], px, y_base + y0 + py, layer))
-        log("  place %-28s x %8.2f  %s" % (part.name, x, " ".join(
+        quiet or log("  place %-28s x %8.2f  %s" % (part.name, x, " ".join(
             "%s=%s" % (k, v) for k, v in sorted(part.nets.items()))))
         x = right + GAP
     cv.oy = y_base
@@ -398,7 +399,7 @@ def place_row(cv, row, x_start, y_base):
             cv.box("nwell", x0 - 0.31, TAP_Y - 0.24, x1 + 0.31, top + 0.31)
             tx = x0 + 0.5
             row.pins.append((bulk, tx, y_base + TAP_Y + 0.5, "m1"))
-            log("  well %s x %.2f..%.2f" % (bulk, x0, x1))
+            quiet or log("  well %s x %.2f..%.2f" % (bulk, x0, x1))
     row.top = y_base + top
     row.right = x_end
     return x_end
@@ -418,12 +419,29 @@ def row_nets(row):
 
 
 def plan_trunks(rows, ports):
-    span = {}
+    """One Metal4 trunk a net that spans rows, near the middle of its pins."""
+    span, xs, blocked = {}, {}, []
     for i, row in enumerate(rows):
-        for net in row_nets(row):
+        for net, x, y, layer in row.pins:
             span.setdefault(net, set()).add(i)
-    nets = sorted(n for n in span if len(span[n]) > 1 or n in ports)
-    return {n: 1.0 + k * PITCH for k, n in enumerate(nets)}
+            xs.setdefault(net, []).append(x)
+            if layer == "m2":
+                blocked.append(x)         # Metal4 pads of the capacitor via stacks
+    nets = [n for n in span if len(span[n]) > 1 or n in ports]
+    taken = set()
+    trunk_x = {}
+    for net in sorted(nets, key=lambda n: (-len(xs[n]), n)):
+        want = sorted(xs[net])[len(xs[net]) // 2]
+        slot0 = int(round(want / PITCH))
+        for step in range(4000):
+            slot = slot0 + (step + 1) // 2 * (1 if step % 2 else -1)
+            x = slot * PITCH
+            if slot in taken or x < 1.0 or any(abs(x - b) < 0.7 for b in blocked):
+                continue
+            taken.add(slot)
+            trunk_x[net] = x
+            break
+    return trunk_x
 
 
 def wire_row(cv, row, trunk_x, trunk_y):
@@ -441,8 +459,11 @@ def wire_row(cv, row, trunk_x, trunk_y):
     # tracks by the left-edge rule
     spans = []
     for net, c in cols.items():
-        lo = trunk_x[net] if net in trunk_x else min(x for x, _, _ in c)
+        lo = min(x for x, _, _ in c)
         hi = max(x for x, _, _ in c)
+        if net in trunk_x:
+            lo, hi = min(lo, trunk_x[net]), max(hi, trunk_x[net])
+        hi = max(hi, lo + 0.5)          # Metal3 minimum area
         spans.append((lo, hi, net))
     spans.sort()
     ends = []
@@ -552,15 +573,20 @@ def floorplan(parts):
     c, a, o, f, m = "xctrl.", "xatt.", "xatt.xota.", "xatt.xota.xfs.", "xatt.xcma."
     P = parts.part
     rows = []
+
+    # control generator: compensation capacitors, transistors, then its strips
+    caps = [c + "xc4" + k for k in "abcdefghij"] + [c + "xc3" + k for k in "abcde"] \
+        + [c + "xc1a", c + "xc1b", c + "xc2a", c + "xc2b", c + "xcvt"]
+    for k in range(0, len(caps), 7):
+        rows.append(Row("c", "ctrl capacitors %d" % (k // 7 + 1), [P(n) for n in caps[k:k + 7]]))
     rows.append(Row("n", "ctrl bias and tails", [P(c + n) for n in (
         "xmb0a", "xmb0b", "xmb1a", "xmb1b", "xmb2a", "xm3t1", "xm3t2", "xm3t3",
         "xm4t1", "xm4t2", "xm4t3", "xm3g", "xm4g", "xmcc", "xmr", "xmc",
         "xmnb1", "xmnb2", "xm3n", "xm3h", "xm4n", "xm4h")]))
-    rows.append(Row("p", "PMOS on vdd", [P(c + n) for n in (
+    rows.append(Row("p", "ctrl PMOS", [P(c + n) for n in (
         "xmpb0a", "xmpb0b", "xmpb1", "xm1t1", "xm1t2", "xm2t1", "xm2t2", "xm1l1", "xm2l1",
         "xm4l1", "xm4l2", "xm4l3", "xm4l4", "xms", "xms2", "xmpd",
-        "xmcb1", "xmcb2", "xm3c", "xm3d", "xm4c", "xm4d")]
-        + [P(f + "xm3c"), P(f + "xm4c"), P(f + "xmpc"), P(m + "xmpc"), P(m + "xmcx"), P(m + "xmcy")]))
+        "xmcb1", "xmcb2", "xm3c", "xm3d", "xm4c", "xm4d")]))
     rows.append(Row("n", "A1 and A2 loads", [parts.dummy_mos(c + "xm1c", "vss")] + [P(c + n) for n in (
         "xm1c", "xm1d", "xm1e", "xm2e", "xm2d", "xm2c")] + [parts.dummy_mos(c + "xm1c", "vss")]))
     rows.append(Row("p", "A1 and A2 pairs", abba(parts, c + "xm1a", c + "xm1b", c + "t1", c + "t1")
@@ -569,42 +595,45 @@ def floorplan(parts):
     rows.append(Row("n", "A4 sensing pair", abba(parts, c + "xm4a", c + "xm4b", "vss")))
     rows.append(Row("n", "fold mirrors", [P(c + n) for n in (
         "xm3x", "xm3e", "xm3f", "xm4f", "xm4e", "xm4x")]))
-    units = []
-    for k in range(1, 6):
-        units += [P(c + "xmu%d" % k), P(a + "xr1p%d" % k), P(a + "xr1n%d" % k)]
-    rows.append(Row("p", "R1 cells and replica",
-        [parts.dummy_mos(c + "xmu1", "vt", "vt")] + units + [parts.dummy_mos(c + "xmu1", "vt", "vt")]))
-    rows.append(Row("n", "attenuator OTA",
-        abba(parts, f + "xm1", f + "xm2", "vss") + [P(f + n) for n in (
-            "xmb0", "xm5", "xmb2", "xm12", "xm10", "xm11")]
-        + [P(o + n) for n in ("xm7", "xm8", "xm7c", "xm8c", "xmsp", "xmsn")]))
-    rows.append(Row("n", "CM amplifier and copies",
-        [P(m + n) for n in ("xmb0", "xmsc", "xmta", "xmtb")]
-        + abba(parts, m + "xma1", m + "xma2", "vss") + abba(parts, m + "xmb1", m + "xmb2", "vss")
-        + [P(m + n) for n in ("xmnxc", "xmnyc", "xmnx", "xmny")]
-        + [P(a + n) for n in ("xmls", "xmcp", "xmcn")]))
-    rows.append(Row("r", "unit strips", centroid(parts, [
-        [c + "xra%d" % k for k in range(1, 12)], [c + "xrv%d" % k for k in range(1, 9)],
-        [c + "xrc%d" % k for k in range(1, 9)], [c + "xrb1", c + "xrb2"], [a + "xr2p", a + "xr2n"]],
-        c + "xra1") + strips(parts, [c + "xrcc%d" % k for k in range(1, 9)]
-        + [c + "xrg%d" % k for k in range(1, 5)] + [a + "xrdcp", a + "xrdcn", o + "xrsp", o + "xrsn",
-        o + "xrlp", o + "xrln"])))
     rows.append(Row("r", "dividers", interleave(parts,
         [c + "xrdc%d" % k for k in range(1, 7)], [c + "xrdr%d" % k for k in range(1, 7)])))
     rows.append(Row("r", "fold tops and nulling strips",
         interleave(parts, [c + "xrt3a"], [c + "xrt3b"]) + interleave(parts, [c + "xrt4a"], [c + "xrt4b"])
         + strips(parts, [c + "xrcb", c + "xrnb", c + "xrz1", c + "xrz2", c + "xrz3", c + "xrz4"])))
+
+    # unit strips of the gain law next to the cells they set
+    rows.append(Row("r", "unit strips", centroid(parts, [
+        [c + "xra%d" % k for k in range(1, 12)], [c + "xrv%d" % k for k in range(1, 9)],
+        [c + "xrc%d" % k for k in range(1, 9)], [c + "xrb1", c + "xrb2"], [a + "xr2p", a + "xr2n"]],
+        c + "xra1") + strips(parts, [c + "xrcc%d" % k for k in range(1, 9)]
+        + [c + "xrg%d" % k for k in range(1, 5)])))
+    units = []
+    for k in range(1, 6):
+        units += [P(c + "xmu%d" % k), P(a + "xr1p%d" % k), P(a + "xr1n%d" % k)]
+    rows.append(Row("p", "R1 cells and replica",
+        [parts.dummy_mos(c + "xmu1", "vt", "vt")] + units + [parts.dummy_mos(c + "xmu1", "vt", "vt")]))
+
+    # attenuator OTA and CM amplifier
+    rows.append(Row("n", "attenuator OTA",
+        abba(parts, f + "xm1", f + "xm2", "vss") + [P(f + n) for n in (
+            "xmb0", "xm5", "xmb2", "xm12", "xm10", "xm11")]
+        + [P(o + n) for n in ("xm7", "xm8", "xm7c", "xm8c", "xmsp", "xmsn")]))
+    rows.append(Row("p", "OTA and CM amplifier PMOS",
+        [P(f + "xm3c"), P(f + "xm4c"), P(f + "xmpc"), P(m + "xmpc"), P(m + "xmcx"), P(m + "xmcy")]))
+    rows.append(Row("n", "CM amplifier and copies",
+        [P(m + n) for n in ("xmb0", "xmsc", "xmta", "xmtb")]
+        + abba(parts, m + "xma1", m + "xma2", "vss") + abba(parts, m + "xmb1", m + "xmb2", "vss")
+        + [P(m + n) for n in ("xmnxc", "xmnyc", "xmnx", "xmny")]
+        + [P(a + n) for n in ("xmls", "xmcp", "xmcn")]))
     rows.append(Row("r", "OTA and CM amplifier strips",
         strips(parts, [f + n for n in ("xrb0", "xrt", "xr3", "xr4", "xrpc1", "xrpc2", "xrpc3", "xrpc4",
                                        "xrpc5", "xrpc6", "xrb2", "xrct")]
-               + [o + n for n in ("xr7", "xr8", "xrcp", "xrcn")] + [a + "xrls"])
+               + [o + n for n in ("xr7", "xr8", "xrcp", "xrcn", "xrsp", "xrsn", "xrlp", "xrln")]
+               + [a + n for n in ("xrls", "xrdcp", "xrdcn")])
         + interleave(parts, [m + "xrtx1", m + "xrtx2"], [m + "xrty1", m + "xrty2"])
         + strips(parts, [m + n for n in ("xrcb1", "xrcb2", "xrcb3", "xrsb", "xrdx", "xrdy")])))
-    caps = [c + "xc4" + k for k in "abcdefghij"] + [c + "xc3" + k for k in "abcde"] \
-        + [a + "xccm" + k for k in "abcde"] + [c + "xc1a", c + "xc1b", c + "xc2a", c + "xc2b"] \
-        + [c + "xcvt", a + "xccp", a + "xccn", a + "xcgp", a + "xcgn"]
-    for k in range(0, len(caps), 8):
-        rows.append(Row("c", "capacitors %d" % (k // 8 + 1), [P(n) for n in caps[k:k + 8]]))
+    rows.append(Row("c", "attenuator capacitors", [P(n) for n in (
+        [a + "xccp", a + "xccn", a + "xcgp", a + "xcgn"] + [a + "xccm" + k for k in "abcde"])]))
     return rows
 
 
@@ -616,14 +645,18 @@ def main():
     missing = parts.missing()
     if missing:
         raise SystemExit("core.py: not placed: %s" % " ".join(missing))
-    cv = Canvas()
+    # first pass: the pins' places, for the trunks
+    draft = Canvas()
+    for row in rows:
+        place_row(draft, row, X_ROWS, 0.0, quiet=True)
     trunk_x = plan_trunks(rows, ports)
-    x_rows = 2.0 + len(trunk_x) * PITCH
+    cv = Canvas()
     trunk_y = {}
     y = 0.0
     for row in rows:
+        row.pins = []
         log("row %s (%s) at y %.2f" % (row.title, row.kind, y))
-        place_row(cv, row, x_rows, y)
+        place_row(cv, row, X_ROWS, y)
         y = wire_row(cv, row, trunk_x, trunk_y)
     wire_trunks(cv, trunk_x, trunk_y, ports)
     box = cv.top.dbbox()
