@@ -595,8 +595,9 @@ def floorplan(parts):
     rows.append(Row("n", "A4 sensing pair", abba(parts, c + "xm4a", c + "xm4b", "vss")))
     rows.append(Row("n", "fold mirrors", [P(c + n) for n in (
         "xm3x", "xm3e", "xm3f", "xm4f", "xm4e", "xm4x")]))
-    rows.append(Row("r", "dividers", interleave(parts,
-        [c + "xrdc%d" % k for k in range(1, 7)], [c + "xrdr%d" % k for k in range(1, 7)])))
+    for half, ks in (("upper", range(1, 4)), ("lower", range(4, 7))):
+        rows.append(Row("r", "dividers, %s strips" % half, interleave(parts,
+            [c + "xrdc%d" % k for k in ks], [c + "xrdr%d" % k for k in ks])))
     rows.append(Row("r", "fold tops and nulling strips",
         interleave(parts, [c + "xrt3a"], [c + "xrt3b"]) + interleave(parts, [c + "xrt4a"], [c + "xrt4b"])
         + strips(parts, [c + "xrcb", c + "xrnb", c + "xrz1", c + "xrz2", c + "xrz3", c + "xrz4"])))
