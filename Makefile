@@ -1,9 +1,16 @@
-# cusp-gain: main targets. signoff (the project's sign-off command) and ngspice
-# are tools of the machine; `make check` is the test command that .ci/run calls.
+# cusp-gain: main targets. signoff (the project's sign-off command), ngspice and
+# klayout are tools of the machine; `make check` is the test command that .ci/run calls.
 PY ?= python3
 CFG = signoff/cusp-gain.toml
 
-.PHONY: gainlaw test check mismatch mismatch-offset mismatch-gainlaw hd3-sweeps crossings clean
+# the drawn core: its script, its GDS (never committed) and its picture
+CORE = layout/core.py
+GDS = build/layout/cg_core.gds
+LAYOUT_PNG = docs/core_layout.png
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+RULES = $(PY) layout/rules.py $(GDS) cg_core
+
+.PHONY: gainlaw test layout rules layout-png check mismatch mismatch-offset mismatch-gainlaw hd3-sweeps crossings clean
 
 # the main job: the gain law of the whole circuit at typical, and its plot
 gainlaw:
@@ -14,11 +21,35 @@ gainlaw:
 test:
 	$(PY) -m pytest -q tests
 
-# what CI runs: the tests, then the whole sign-off of every configuration
-check: test
-	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
-	@echo "== signoff/pending (open items)"; cat signoff/pending
+# the drawn core, written by its klayout.db script
+# The old GDS is removed first, because a script that writes none must fail here
+# rather than leave a stale one for the rules and the sign-off.
+layout:
+	@test -f $(CORE) || { echo "layout: $(CORE) is missing, so there is no core to draw" >&2; exit 1; }
+	rm -f $(GDS)
+	mkdir -p $(dir $(GDS))
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r $(CORE)
+	@test -s $(GDS) || { echo "layout: $(CORE) ran but wrote no $(GDS)" >&2; exit 1; }
+
+# LU.b and the wide-metal spaces on the GDS that `make layout` wrote (exit 1 on a
+# broken rule, 2 when the GDS cannot be read)
+rules:
+	$(RULES)
+
+# the picture of the drawn core, from the GDS that `make layout` wrote
+layout-png:
+	$(PY) layout/png.py $(GDS) cg_core $(LAYOUT_PNG)
+
+# what CI runs: the tests, the drawn core and its rules, then the whole sign-off of
+# every configuration
+# The rules' verdict is held until the sign-off has run, to keep the sign-off's DRC
+# in the same log as the rules' figures when a rule is broken.
+check: test layout
+	@echo "== $(RULES)"; rules=0; $(RULES) || rules=$$?; \
+	for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || exit 1; done; \
+	echo "== signoff/pending (open items)"; cat signoff/pending; \
+	if [ $$rules -ne 0 ]; then echo "check: layout/rules.py failed on $(GDS)" >&2; exit 1; fi
 
 # the gain law under the 30 fixed mismatch seeds at tt (long; recorded in
 # docs/runs/gainlaw-mismatch.md by meas.record_mismatch)
