@@ -86,7 +86,8 @@ The main job, the gain law at typical (whole circuit, schematic), with its plot
 
     make gainlaw
 
-The tests and the whole sign-off (this is what `.ci/run` calls):
+The tests, the drawn core's rules and the whole sign-off (this is what `.ci/run`
+calls):
 
     make check
 
@@ -97,8 +98,21 @@ written into their own sections of `docs/notes/mismatch.md`:
     make mismatch
     make mismatch-offset
 
-`.ci/run` installs what these need (pip: numpy, scipy, pytest, matplotlib) and
-stops with a clear message if a tool of the machine is missing.
+The drawn core is written by `layout/core.py` into `build/layout/cg_core.gds`,
+which is never committed. You build it, measure its LU.b and wide-metal figures
+with `layout/rules.py` (`docs/layout.md`) and draw its picture
+`docs/core_layout.png` with:
+
+    make layout rules layout-png
+
+`make rules` and `make layout-png` read the GDS that `make layout` wrote last.
+`make check` builds the core and runs the rules before the sign-off, so their
+figures stand in the CI log beside the sign-off's DRC. A broken rule fails the
+check after the sign-off has run.
+
+`.ci/run` installs what these need (pip: numpy, scipy, pytest, matplotlib, and
+klayout where python3 cannot import it) and stops with a clear message if a tool
+of the machine is missing.
 
 ## Tools the project needs
 
@@ -109,6 +123,8 @@ stops with a clear message if a tool of the machine is missing.
   OPEN means every failure is on the pending list, which is not a sign-off.
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under
   `$PDK_ROOT`.
+- KLayout 0.30 (`klayout`), which runs `layout/core.py` in batch mode with the
+  kit's technology on `KLAYOUT_PATH`.
 
 ## Layout of the repository
 
@@ -122,5 +138,8 @@ stops with a clear message if a tool of the machine is missing.
   THD, phase margin, noise groups, cycle-by-cycle gain) and `tests/` its tests.
 - `signoff/` the configuration, the locked limits and `pending`.
 - `docs/` datasheet, review table, `notes/`, plots.
-- `layout/`, `model/`: the drawn core and the Verilog-A model are the next
-  steps and not built yet (both on the pending list).
+- `layout/` the checks of the drawn core (`rules.py`) and its picture
+  (`png.py`). The core's own script `core.py` is the next step and not built
+  yet (on the pending list).
+- `model/`: the Verilog-A model is the next step and not built yet (on the
+  pending list).

@@ -8,7 +8,13 @@ does not replace the kit's DRC deck, which still has to pass.
 
 ## Running the check
 
-You run it with the KLayout Python interpreter on a GDS file and its top cell:
+You run it on the drawn core with make, after `make layout` has written the GDS:
+
+    make layout rules
+
+`make check` does the same before the sign-off, so the figures are printed in the CI
+log. By hand, you run it with any Python interpreter that imports klayout.db, on a GDS
+file and its top cell:
 
     $PYTHON_EXE layout/rules.py build/layout/cg_core.gds cg_core
 
