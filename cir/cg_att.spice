@@ -49,7 +49,4 @@ XMcp iop gp ncp vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMcn ion gn ncn vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRdcp ncp vss vss rppd w=2u l=24u
 XRdcn ncn vss vss rppd w=2u l=24u
-* wire estimates inside the core (about 50 um each)
-Cw_vgp vgp vss 5f
-Cw_vgn vgn vss 5f
 .ends cg_att

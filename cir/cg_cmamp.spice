@@ -33,14 +33,4 @@ XMnx nx x sx vss sg13_lv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ m
 XMny ny x sy vss sg13_lv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror
 XRdx sx vss vss rppd w=1u l=270u $ degeneration 0.045 V: halves the mirror's share of offset
 XRdy sy vss vss rppd w=1u l=270u $ degeneration
-
-* wire estimates
-Cw_a a vss 3f
-Cw_b b vss 3f
-Cw_ref ref vss 3f
-Cw_out out vss 3f
-Cw_fx fx vss 5f
-Cw_fy fy vss 5f
-Cw_xt xt vss 3f
-Cw_vbpc vbpc vss 2f
 .ends cg_cmamp

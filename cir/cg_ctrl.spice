@@ -172,27 +172,4 @@ XC4H o4 z4 cap_cmim w=72.73u l=72.73u $ Miller, unit 8 of 10
 XC4I o4 z4 cap_cmim w=72.73u l=72.73u $ Miller, unit 9 of 10
 XC4J o4 z4 cap_cmim w=72.73u l=72.73u $ Miller, unit 10 of 10
 XRZ4 z4 vg vss rppd w=1u l=150u $ nulling resistor ~39 kOhm: zero near the vg pole
-
-* wire estimates
-Cw_vcd vcd vss 3f
-Cw_vrd vrd vss 3f
-Cw_nr nr vss 5f
-Cw_nc nc vss 5f
-Cw_a a vss 10f
-Cw_b b vss 10f
-Cw_vtp vtp vss 5f
-Cw_vtm vtm vss 5f
-Cw_g1 g1 vss 3f
-Cw_g2 g2 vss 3f
-Cw_o3 o3 vss 3f
-Cw_o4 o4 vss 3f
-Cw_f3a f3a vss 3f
-Cw_f3b f3b vss 3f
-Cw_f4a f4a vss 3f
-Cw_f4b f4b vss 3f
-Cw_m3a m3a vss 3f
-Cw_m4a m4a vss 3f
-Cw_vbp vbp vss 5f
-Cw_vbc vbc vss 5f
-Cw_vbn vbn vss 5f
 .ends cg_ctrl

@@ -48,4 +48,6 @@ XCcn outn f2 cap_cmim w=24u l=24u
 * wire estimates
 Cw_gp gp vss 3f
 Cw_gn gn vss 3f
+Cw_f1 f1 vss 3f
+Cw_f2 f2 vss 3f
 .ends cg_drv

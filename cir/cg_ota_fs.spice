@@ -62,8 +62,4 @@ XM12 ctail ib nct vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.6
 XRct nct vss vss rppd w=1u l=115u
 XM10 npc cms ctail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XM11 vdd vcmref ctail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-
-* wire estimates
-Cw_f1 f1 vss 3f
-Cw_f2 f2 vss 3f
 .ends cg_ota_fs

@@ -103,4 +103,16 @@ Cw_iop iop vss 10f
 Cw_ion ion vss 10f
 Cw_tp tp vss 10f
 Cw_tn tn vss 10f
+* the TIA's and the CM amplifiers' own ports (those cells carry none, as the drawn core
+* holds them too)
+Cw_gtp gtp vss 3f
+Cw_gtn gtn vss 3f
+Cw_tcp tcp vss 2f
+Cw_tcn tcn vss 2f
+Cw_iopc iopc vss 3f
+Cw_ionc ionc vss 3f
+Cw_cmg cmg vss 3f
+Cw_tpc tpc vss 3f
+Cw_tnc tnc vss 3f
+Cw_cmo cmo vss 3f
 .ends cg_out

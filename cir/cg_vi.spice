@@ -64,4 +64,7 @@ Cw_rs1 rs1 vss 5f
 Cw_pd pd vss 15f
 * tail gate line, about 60 um
 Cw_cmg cmg vss 6f
+* the CM amplifier's inputs (cg_cmamp carries no estimates, as the drawn core holds it)
+Cw_ipc ipc vss 3f
+Cw_inc inc vss 3f
 .ends cg_vi

@@ -16,4 +16,7 @@ Vlpcm2 vgn cmn dc 0
 * wire estimates
 * vt runs to every block, about 600 um
 Cw_vt vt vss 60f
+* vg from the drawn core out to cg_out's cells, about 200 um (its run inside the core
+* is extracted)
+Cw_vg vg vss 20f
 .ends cusp_gain
