@@ -5,7 +5,7 @@
 * latched state of a CM loop (docs/notes/op-guess.md). A nodeset only starts the
 * Newton iteration; the solution is still the circuit's.
 .nodeset v(xdut.vt)={vdd-0.25} v(xdut.ip)={vdd-0.25} v(xdut.in)={vdd-0.25}
-+ v(xdut.xcore.xatt.vgp)={vdd-0.25} v(xdut.xcore.xatt.vgn)={vdd-0.25}
++ v(xdut.vgp)={vdd-0.25} v(xdut.vgn)={vdd-0.25}
 + v(xdut.iop)={vdd-0.25} v(xdut.ion)={vdd-0.25}
 + v(xdut.xout.tp)={vdd-0.25} v(xdut.xout.tn)={vdd-0.25}
 + v(xdut.xout.dp)={vdd-0.25-(vdd-0.85)/8} v(xdut.xout.dn)={vdd-0.25-(vdd-0.85)/8}

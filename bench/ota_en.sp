@@ -22,7 +22,7 @@ XMd8 ib8 ib8 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Vida vdd vdda 0
 Vna inna aop dc 0 ac 1
 Vpa inpa aon dc 0
-Xa vdda 0 inpa inna aop aon agp agn acp acn avr iba cg_ota2
+Xa vdda 0 inpa inna aop aon agp agn acp acn avr iba aop aon cg_ota2
 XCap aop acp cap_cmim w=32u l=32u
 XCan aon acn cap_cmim w=32u l=32u
 XCgap agp 0 cap_cmim w=14u l=14u
@@ -37,7 +37,7 @@ Bacm avr 0 v = v(vt) - 100*((v(aop)+v(aon))/2 - v(vt))
 Vidt vdd vddt 0
 Vnt innt top dc 0 ac 0
 Vpt inpt ton dc 0
-Xt vddt 0 inpt innt top ton tgp tgn tcp tcn tvr ibt cg_ota2 lload=14u wsink=16u lsdeg=4u
+Xt vddt 0 inpt innt top ton tgp tgn tcp tcn tvr ibt top ton cg_ota2 lload=14u wsink=16u lsdeg=4u
 XCmtp top tzp cap_cmim w=28u l=28u
 XCmtn ton tzn cap_cmim w=28u l=28u
 XRztp tzp tgp 0 rppd w=1u l=30u

@@ -20,41 +20,41 @@ Vsig inps inns dc 0
 set num_threads=1
 set appendwrite
 * loop att_dm
-alter @v.xdut.xcore.xatt.vlpa[acmag] = 1
-alter @v.xdut.xcore.xatt.vlpa[acphase] = 0
-alter @v.xdut.xcore.xatt.vlpb[acmag] = 1
-alter @v.xdut.xcore.xatt.vlpb[acphase] = 180
+alter @v.xdut.vlpa[acmag] = 1
+alter @v.xdut.vlpa[acphase] = 0
+alter @v.xdut.vlpb[acmag] = 1
+alter @v.xdut.vlpb[acphase] = 180
 ac dec 20 1 1g
-let t_att_dm = -((1)*v(xdut.xcore.xatt.vgp) + (-1)*v(xdut.xcore.xatt.vgn))/((1)*v(xdut.xcore.xatt.vgpf) + (-1)*v(xdut.xcore.xatt.vgnf))
+let t_att_dm = -((1)*v(xdut.vgp) + (-1)*v(xdut.vgn))/((1)*v(xdut.vgpf) + (-1)*v(xdut.vgnf))
 write stb.raw t_att_dm
-alter @v.xdut.xcore.xatt.vlpa[acmag] = 0
-alter @v.xdut.xcore.xatt.vlpa[acphase] = 0
-alter @v.xdut.xcore.xatt.vlpb[acmag] = 0
-alter @v.xdut.xcore.xatt.vlpb[acphase] = 0
+alter @v.xdut.vlpa[acmag] = 0
+alter @v.xdut.vlpa[acphase] = 0
+alter @v.xdut.vlpb[acmag] = 0
+alter @v.xdut.vlpb[acphase] = 0
 * loop att_cmfb
-alter @v.xdut.xcore.xatt.xota.vlpcm1[acmag] = 1
-alter @v.xdut.xcore.xatt.xota.vlpcm1[acphase] = 0
-alter @v.xdut.xcore.xatt.xota.vlpcm2[acmag] = 1
-alter @v.xdut.xcore.xatt.xota.vlpcm2[acphase] = 0
+alter @v.xdut.vlpcm1[acmag] = 1
+alter @v.xdut.vlpcm1[acphase] = 0
+alter @v.xdut.vlpcm2[acmag] = 1
+alter @v.xdut.vlpcm2[acphase] = 0
 ac dec 20 1 1g
-let t_att_cmfb = -((1)*v(xdut.xcore.xatt.vgp) + (1)*v(xdut.xcore.xatt.vgn))/((1)*v(xdut.xcore.xatt.xota.outpc) + (1)*v(xdut.xcore.xatt.xota.outnc))
+let t_att_cmfb = -((1)*v(xdut.vgp) + (1)*v(xdut.vgn))/((1)*v(xdut.cmp) + (1)*v(xdut.cmn))
 write stb.raw t_att_cmfb
-alter @v.xdut.xcore.xatt.xota.vlpcm1[acmag] = 0
-alter @v.xdut.xcore.xatt.xota.vlpcm1[acphase] = 0
-alter @v.xdut.xcore.xatt.xota.vlpcm2[acmag] = 0
-alter @v.xdut.xcore.xatt.xota.vlpcm2[acphase] = 0
+alter @v.xdut.vlpcm1[acmag] = 0
+alter @v.xdut.vlpcm1[acphase] = 0
+alter @v.xdut.vlpcm2[acmag] = 0
+alter @v.xdut.vlpcm2[acphase] = 0
 * loop att_cm
-alter @v.xdut.xcore.xatt.vlpo1[acmag] = 1
-alter @v.xdut.xcore.xatt.vlpo1[acphase] = 0
-alter @v.xdut.xcore.xatt.vlpo2[acmag] = 1
-alter @v.xdut.xcore.xatt.vlpo2[acphase] = 0
+alter @v.xdut.vlpo1[acmag] = 1
+alter @v.xdut.vlpo1[acphase] = 0
+alter @v.xdut.vlpo2[acmag] = 1
+alter @v.xdut.vlpo2[acphase] = 0
 ac dec 20 1 1g
-let t_att_cm = -((1)*v(xdut.xcore.xatt.vgp) + (1)*v(xdut.xcore.xatt.vgn))/((1)*v(xdut.xcore.xatt.vgpc) + (1)*v(xdut.xcore.xatt.vgnc))
+let t_att_cm = -((1)*v(xdut.vgp) + (1)*v(xdut.vgn))/((1)*v(xdut.vgpc) + (1)*v(xdut.vgnc))
 write stb.raw t_att_cm
-alter @v.xdut.xcore.xatt.vlpo1[acmag] = 0
-alter @v.xdut.xcore.xatt.vlpo1[acphase] = 0
-alter @v.xdut.xcore.xatt.vlpo2[acmag] = 0
-alter @v.xdut.xcore.xatt.vlpo2[acphase] = 0
+alter @v.xdut.vlpo1[acmag] = 0
+alter @v.xdut.vlpo1[acphase] = 0
+alter @v.xdut.vlpo2[acmag] = 0
+alter @v.xdut.vlpo2[acphase] = 0
 * loop vi_cm
 alter @v.xdut.xvi.vlpc1[acmag] = 1
 alter @v.xdut.xvi.vlpc1[acphase] = 0

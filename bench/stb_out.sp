@@ -34,17 +34,17 @@ alter @v.xdut.xout.vlpt1[acphase] = 0
 alter @v.xdut.xout.vlpt2[acmag] = 0
 alter @v.xdut.xout.vlpt2[acphase] = 0
 * loop tia_cmfb
-alter @v.xdut.xout.xtia.vlpcm1[acmag] = 1
-alter @v.xdut.xout.xtia.vlpcm1[acphase] = 0
-alter @v.xdut.xout.xtia.vlpcm2[acmag] = 1
-alter @v.xdut.xout.xtia.vlpcm2[acphase] = 0
+alter @v.xdut.xout.vlpcm1[acmag] = 1
+alter @v.xdut.xout.vlpcm1[acphase] = 0
+alter @v.xdut.xout.vlpcm2[acmag] = 1
+alter @v.xdut.xout.vlpcm2[acphase] = 0
 ac dec 20 1 1g
-let t_tia_cmfb = -((1)*v(xdut.xout.tp) + (1)*v(xdut.xout.tn))/((1)*v(xdut.xout.xtia.outpc) + (1)*v(xdut.xout.xtia.outnc))
+let t_tia_cmfb = -((1)*v(xdut.xout.tp) + (1)*v(xdut.xout.tn))/((1)*v(xdut.xout.tcmp) + (1)*v(xdut.xout.tcmn))
 write stb.raw t_tia_cmfb
-alter @v.xdut.xout.xtia.vlpcm1[acmag] = 0
-alter @v.xdut.xout.xtia.vlpcm1[acphase] = 0
-alter @v.xdut.xout.xtia.vlpcm2[acmag] = 0
-alter @v.xdut.xout.xtia.vlpcm2[acphase] = 0
+alter @v.xdut.xout.vlpcm1[acmag] = 0
+alter @v.xdut.xout.vlpcm1[acphase] = 0
+alter @v.xdut.xout.vlpcm2[acmag] = 0
+alter @v.xdut.xout.vlpcm2[acphase] = 0
 * loop tia_cm
 alter @v.xdut.xout.vlpo1[acmag] = 1
 alter @v.xdut.xout.vlpo1[acphase] = 0

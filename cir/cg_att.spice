@@ -1,5 +1,5 @@
 * cg_att: the current-mode attenuator
-.subckt cg_att vdd vss ip in iop ion vg vt ib ib2
+.subckt cg_att vdd vss ip in iop ion vg vt ib ib2 vgp vgn vgpf vgnf vgpc vgnc cmp cmn
 * R2: one Ru each (4u x 20u rppd, about 1.3 kOhm)
 XR2p ip vgp vss rppd w=4u l=20u
 XR2n in vgn vss rppd w=4u l=20u
@@ -17,21 +17,18 @@ XR1n3 in vg vgp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XR1n4 in vg vgp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XR1n5 in vg vgp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 * virtual grounds: outp = vgp fed back to inn, outn = vgn fed back to inp
-* loop probes (0 V, wires except in the stb benches): feedback to the OTA inputs
-Vlpa vgp vgpf dc 0
-Vlpb vgn vgnf dc 0
+* The OTA's inputs vgpf/vgnf, its CM sense cmp/cmn and the outer CM loop's vgpc/vgnc are
+* vgp/vgn through 0 V loop probes in cusp_gain, which keeps ideal sources out of the core.
 * attenuator OTA: cascode-source compensation, 32u x 32u (2 pF) from each virtual ground
 * to the OTA's load cascode source on its side (cp under gp, which drives vgp): the loop crosses at
 * 4-24 MHz over the corners with 63 deg or more (stb_att); 40u took bandwidth at ff_hot_lowv
-Xota vdd vss vgnf vgpf vgp vgn gp gn cp cn vr ib cg_ota2
+Xota vdd vss vgnf vgpf vgp vgn gp gn cp cn vr ib cmp cmn cg_ota2
 XCcp vgp cp cap_cmim w=32u l=32u
 XCcn vgn cn cap_cmim w=32u l=32u
 * dominant pole on the OTA's gp/gn: 14u x 14u (0.4 pF) each
 XCgp gp vss cap_cmim w=14u l=14u
 XCgn gn vss cap_cmim w=14u l=14u
 * outer CM loop: vgp/vgn average above vt -> cmo up -> more current in Mls -> vr down
-Vlpo1 vgp vgpc dc 0
-Vlpo2 vgn vgnc dc 0
 Xcma vdd vss vgpc vgnc vt cmo ib2 cg_cmamp
 * level shift: 44 kOhm (rppd 1u x 170u) carries what the loop sets, about 5 uA for vr near
 * vt (a drop near 0.25 V); 1u/4u keeps gm near 25 uS, so the shift's gain is about 1

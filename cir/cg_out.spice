@@ -19,6 +19,9 @@ XCcg cmg vss cap_cmim w=36u l=36u
 * RF from iop to tn and from ion to tp closes the loop with negative feedback
 Vlpt1 iop iopf dc 0
 Vlpt2 ion ionf dc 0
+* TIA OTA's CMFB probes (0 V, wires except in stb_out)
+Vlpcm1 tp tcmp dc 0
+Vlpcm2 tn tcmn dc 0
 * TIA OTA: output stage at about twice its peak signal current (D17): loads of 14 squares
 * (3.7 kOhm, about 67 uA a side at vt), 16u/1u sinks over 2u x 4u of rppd.
 * Compensation: plain Miller, 28u x 28u (1.6 pF) from each output to its gp/gn through a
@@ -27,7 +30,7 @@ Vlpt2 ion ionf dc 0
 * attenuator's OTA left complex poles near 30 MHz here (stb_out, ss_cold, gsel 0:
 * -9 deg), so this instance has no capacitor on its cascode sources or on gtp/gtn.
 * docs/notes/tia-compensation.md gives the sweep.
-Xtia vdd vss iopf ionf tp tn gtp gtn tcp tcn vr ib1 cg_ota2 lload=14u wsink=16u lsdeg=4u
+Xtia vdd vss iopf ionf tp tn gtp gtn tcp tcn vr ib1 tcmp tcmn cg_ota2 lload=14u wsink=16u lsdeg=4u
 XCmp tp nzp cap_cmim w=28u l=28u
 XCmn tn nzn cap_cmim w=28u l=28u
 XRzp nzp gtp vss rppd w=1u l=30u
