@@ -36,8 +36,13 @@ XMls vr cmo vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRls vdd vr vss rppd w=1u l=170u
 * dominant pole of the outer loop: 35 pF (154u x 154u cap_cmim) puts its crossover below
 * 1 MHz, under the OTA's own loops (10 pF left 50 deg once the OTA got its larger Cc,
-* 25 pF 56 deg at ss_cold once its sinks ran at 31 uA)
-XCcm cmo vss cap_cmim w=154u l=154u
+* 25 pF 56 deg at ss_cold once its sinks ran at 31 uA), split in 5 equal units
+* for the kit's 5625 um2 MIM limit
+XCcmA cmo vss cap_cmim w=68.87u l=68.87u
+XCcmB cmo vss cap_cmim w=68.87u l=68.87u
+XCcmC cmo vss cap_cmim w=68.87u l=68.87u
+XCcmD cmo vss cap_cmim w=68.87u l=68.87u
+XCcmE cmo vss cap_cmim w=68.87u l=68.87u
 * copies: the sinks' size (8u/1u) and their degeneration strip (2u x 24u rppd, about
 * 0.1 V at 31 uA), drains at the TIA summing nodes (Vds matched at vt)
 XMcp iop gp ncp vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u

@@ -61,7 +61,8 @@ XM1C d1a d1a vss vss sg13_lv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=40u pd=40u
 XM1D d1b d1a vss vss sg13_lv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=40u pd=40u $ load mirror
 XM1E g1 d1b vss vss sg13_lv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=40u pd=40u $ second stage: copy of the load at 2.5 uA, so d1b = d1a at balance (no systematic offset)
 XM1L1 g1 vbp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second-stage load Pb, 2.5 uA = half the tail
-XC1 d1b z1 cap_cmim w=97u l=97u $ Miller 14 pF: UGF ~0.2 MHz, below the load-mirror pole (~0.8 MHz, 400 um2 loads)
+XC1A d1b z1 cap_cmim w=68.59u l=68.59u $ Miller 14 pF: UGF ~0.2 MHz, below the load-mirror pole (~0.8 MHz, 400 um2 loads); split in 2 for the kit's 5625 um2 MIM limit
+XC1B d1b z1 cap_cmim w=68.59u l=68.59u $ Miller, unit 2 of 2
 XRZ1 z1 g1 vss rppd w=1u l=200u $ nulling resistor ~52 kOhm: zero near the second-stage pole, PM 75-85 deg
 XMR vtm g1 nr vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ pass device, 16 uA, drain at vtm
 XRV1 nr rv1 vss rppd w=4u l=20u $ Rv = 8 Ru: I_v as with a quarter and 6 Ru
@@ -83,7 +84,8 @@ XM2C d2a d2a vss vss sg13_lv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=40u pd=40u
 XM2D d2b d2a vss vss sg13_lv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=40u pd=40u $ load mirror
 XM2E g2 d2b vss vss sg13_lv_nmos w=20u l=20u ng=2 as=6.8p ad=6.8p ps=40u pd=40u $ second stage: copy of the load at 2.5 uA, so d2b = d2a at balance (no systematic offset)
 XM2L1 g2 vbp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second-stage load Pb, 2.5 uA = half the tail
-XC2 d2b z2 cap_cmim w=97u l=97u $ Miller 14 pF, as A1
+XC2A d2b z2 cap_cmim w=68.59u l=68.59u $ Miller 14 pF, as A1
+XC2B d2b z2 cap_cmim w=68.59u l=68.59u $ Miller, unit 2 of 2
 XRZ2 z2 g2 vss rppd w=1u l=200u $ nulling resistor ~52 kOhm, as A1
 XMC b g2 nc vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ pass device, I_c 3..29 uA, drain at B
 XRC1 nc rc1 vss rppd w=4u l=20u $ Rc = 8 Ru
@@ -131,7 +133,11 @@ XRCC6 rcc5 rcc6 vss rppd w=1u l=20u $ Rc'
 XRCC7 rcc6 rcc7 vss rppd w=1u l=20u $ Rc'
 XRCC8 rcc7 vss vss rppd w=1u l=20u $ Rc'
 XM3G a o3 vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second stage sinks XMS + XMS2 - I_c (6-9 uA): 2/4 at that current has the Vgs of the mirror level m3a (3/48 at 1.25 uA), so o3 sits within -50..+35 mV of m3a and the fold is balanced
-XC3 a z3 cap_cmim w=160u l=160u $ Miller 38 pF from A to o3: XM3G's gm (~60 uS) puts the A pole near 1 MHz; buffer UGF 40-150 kHz, kept near the replica loop's and below the mirror pole
+XC3A a z3 cap_cmim w=71.55u l=71.55u $ Miller 38 pF from A to o3: XM3G's gm (~60 uS) puts the A pole near 1 MHz; buffer UGF 40-150 kHz, kept near the replica loop's and below the mirror pole; split in 5 for the MIM limit
+XC3B a z3 cap_cmim w=71.55u l=71.55u $ Miller, unit 2 of 5
+XC3C a z3 cap_cmim w=71.55u l=71.55u $ Miller, unit 3 of 5
+XC3D a z3 cap_cmim w=71.55u l=71.55u $ Miller, unit 4 of 5
+XC3E a z3 cap_cmim w=71.55u l=71.55u $ Miller, unit 5 of 5
 XRZ3 z3 o3 vss rppd w=1u l=150u $ nulling resistor ~39 kOhm: LHP zero past the buffer UGF (100u and 200u+ lose margin at ss_cold)
 
 * A4: replica loop, B against vtm, drives vg
@@ -155,7 +161,16 @@ XM4L1 vg vbp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u 
 XM4L2 vg vbp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second-stage load Pb, 10 uA in all
 XM4L3 vg vbp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second-stage load Pb, 10 uA in all
 XM4L4 vg vbp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second-stage load Pb, 10 uA in all
-XC4 o4 z4 cap_cmim w=230u l=230u $ Miller 79 pF: vg carries ~10 pF of gates and XM4G's gm is ~70 uS; at 56 pF the 576 um2 mirror pole left the replica loop 55 deg at ss_cold, gsel 1
+XC4A o4 z4 cap_cmim w=72.73u l=72.73u $ Miller 79 pF: vg carries ~10 pF of gates and XM4G's gm is ~70 uS; at 56 pF the 576 um2 mirror pole left the replica loop 55 deg at ss_cold, gsel 1; split in 10 for the MIM limit
+XC4B o4 z4 cap_cmim w=72.73u l=72.73u $ Miller, unit 2 of 10
+XC4C o4 z4 cap_cmim w=72.73u l=72.73u $ Miller, unit 3 of 10
+XC4D o4 z4 cap_cmim w=72.73u l=72.73u $ Miller, unit 4 of 10
+XC4E o4 z4 cap_cmim w=72.73u l=72.73u $ Miller, unit 5 of 10
+XC4F o4 z4 cap_cmim w=72.73u l=72.73u $ Miller, unit 6 of 10
+XC4G o4 z4 cap_cmim w=72.73u l=72.73u $ Miller, unit 7 of 10
+XC4H o4 z4 cap_cmim w=72.73u l=72.73u $ Miller, unit 8 of 10
+XC4I o4 z4 cap_cmim w=72.73u l=72.73u $ Miller, unit 9 of 10
+XC4J o4 z4 cap_cmim w=72.73u l=72.73u $ Miller, unit 10 of 10
 XRZ4 z4 vg vss rppd w=1u l=150u $ nulling resistor ~39 kOhm: zero near the vg pole
 
 * wire estimates
