@@ -10,7 +10,7 @@ LAYOUT_PNG = docs/core_layout.png
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 RULES = $(PY) layout/rules.py $(GDS) cg_core
 
-.PHONY: gainlaw test layout rules layout-png check mismatch mismatch-offset mismatch-gainlaw hd3-sweeps crossings clean
+.PHONY: gainlaw test layout pex rules layout-png check mismatch mismatch-offset mismatch-gainlaw hd3-sweeps crossings clean
 
 # the main job: the gain law of the whole circuit at typical, and its plot
 gainlaw:
@@ -31,6 +31,14 @@ layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r $(CORE)
 	@test -s $(GDS) || { echo "layout: $(CORE) ran but wrote no $(GDS)" >&2; exit 1; }
 
+# the core's netlist for the benches: Magic's extraction through signoff, then each
+# resistor body's capacitance spread to its ends (layout/pex.py)
+PEX = build/extracted/cg_core.reduced.spice
+pex:
+	rm -f build/extracted/cg_core.spice $(PEX)
+	signoff extract -D core_netlist= signoff/cusp-gain-core.toml cg_core
+	$(PY) layout/pex.py build/extracted/cg_core.spice $(PEX)
+
 # LU.b and the wide-metal spaces on the GDS that `make layout` wrote (exit 1 on a
 # broken rule, 2 when the GDS cannot be read)
 rules:
@@ -44,7 +52,7 @@ layout-png:
 # every configuration
 # The rules' verdict is held until the sign-off has run, to keep the sign-off's DRC
 # in the same log as the rules' figures when a rule is broken.
-check: test layout
+check: test layout pex
 	@echo "== $(RULES)"; rules=0; $(RULES) || rules=$$?; \
 	for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done; \
