@@ -6,6 +6,91 @@ substrate ties around N+ areas, and the spacing beside wide metal. `layout/rules
 the flattened layout with klayout.db, so you can run it on every draft of the core. It
 does not replace the kit's DRC deck, which still has to pass.
 
+
+## The drawn core
+
+`layout/core.py` draws cg_core (cg_ctrl with cg_att, its OTA and its CM amplifier) from
+the kit's PCells and writes `build/layout/cg_core.gds`. It reads the devices and their
+nets from the `cir/` files, so the drawing always holds the schematic's devices; the
+placement and the wiring are the script's own. You build and check it with:
+
+    make layout        # build/layout/cg_core.gds
+    make pex           # the netlist that the benches simulate
+    make rules         # LU.b and the wide-metal spaces
+    make layout-png    # docs/core_layout.png
+    signoff run signoff/cusp-gain-core.toml
+
+The core measures 598 x 802 um (479,560 um2, `cg_core.area_um2` of the sign-off run).
+
+![The drawn core](core_layout.png)
+
+### Floorplan
+
+Devices sit in rows, from the bottom:
+
+| Rows | What they hold |
+|---|---|
+| ctrl capacitors (3 rows) | the Miller capacitors of A1 to A4 in 68.6 to 72.7 um units, and the vt capacitor |
+| ctrl transistors (7 rows) | bias and tails, the PMOS on vdd, the A1/A2 loads and pairs, the A3 and A4 sensing pairs, the fold mirrors |
+| ctrl strips (3 rows) | the vc and vref dividers, the fold tops and the nulling strips |
+| unit strips | Ra, Rb, Rv, Rc and R2, the quarter Rc and the loop-probe gate strips |
+| R1 cells and replica | the ten R1 units and the five replica units on one vg line |
+| attenuator (4 rows) | the OTA, its PMOS with the CM amplifier's, the CM amplifier with the copies, their strips |
+| attenuator capacitors | cascode-source, shunt and outer-loop capacitors |
+
+Every NMOS row has a substrate tie along its foot, and every PMOS row an n-well tie
+along the foot of each well. PMOS of different bulk nets get wells of their own: vdd, vt
+(the R1 row) and the sources of the A1 and A2 pairs.
+
+### Matching
+
+| Group | Placement |
+|---|---|
+| vc and vref dividers | segments of the two strings interleaved A B B A, two dummy strips at each end |
+| Ra, Rb, Rv, Rc, R2 | one row of 4 x 20 um strips mirrored about its centre (R2p and R2n at mirror places), a dummy at each end |
+| A3 and A4 fold tops (Rt) | the two strips of each pair interleaved A B B A, with dummies |
+| CM amplifier tops (Rtx, Rty) | interleaved A B B A, with dummies |
+| A1, A2, A3, A4, the OTA's input pair, the CM amplifier's two pairs | each device cut into two equal halves placed A B B A, a dummy finger at each end |
+| R1 cells and replica | one row, one well on vt, one gate line, a dummy unit at each end |
+
+Long strips are cut into equal straight segments of at most 60 um, joined in the wiring,
+so every strip of a matched set has the same segments. Dummies have all their terminals
+on one net (vss, or the well's net for PMOS), and LVS drops them.
+
+### Wiring
+
+Each pin rises on Metal2 to the channel above its row, where every net of the row has a
+Metal3 track. A net that spans rows has one Metal4 trunk near the middle of its pins,
+and each port is labelled on its trunk. The capacitors' plates come down from Metal5 and
+TopMetal1 through via stacks beside each unit. The script prints every device it places
+with its nets, and every row's and trunk's wiring.
+
+| Port | Net |
+|---|---|
+| vdd, vss | supplies |
+| vc, vref | control and reference inputs |
+| ip, in | attenuator inputs (from cg_vi) |
+| iop, ion | attenuator outputs (to the TIA's summing nodes) |
+| vg, vt | the cells' gate line and level |
+| ib1, ib2, ib3 | bias currents from cg_bias |
+| vgp, vgn | the attenuator's virtual grounds (OTA outputs) |
+| vgpf, vgnf, vgpc, vgnc, cmp, cmn | the OTA's inputs, the CM amplifier's inputs and the OTA's CM sense, joined to vgp/vgn by the loop probes in cusp_gain |
+
+### Extraction
+
+signoff extracts the layout with Magic (capacitance only). Magic gives every poly
+resistor body a node of its own, tied to ground only through 1e15 ohm, and ngspice then
+needed minutes of gmin and source stepping for each operating point of the core.
+`layout/pex.py` writes the same devices with each body's capacitance moved half to each
+end of its resistor and couplings under 1 fF moved to ground at both ends, so every net
+keeps its capacitance. The benches of both configurations simulate that netlist
+(`extracted` in the configurations).
+
+### Planted fault
+
+`tests/faults/layout_vg_via.patch` leaves out the Via2 of one R1 cell's gate column, so
+that cell's gate floats off the vg line. signoff's LVS of cusp-gain-core must fail on it.
+
 ## Running the check
 
 You run it on the drawn core with make, after `make layout` has written the GDS:
