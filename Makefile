@@ -13,7 +13,7 @@ RULES = $(PY) layout/rules.py $(GDS) cg_core
 .PHONY: gainlaw test layout pex rules layout-png check mismatch mismatch-offset mismatch-gainlaw hd3-sweeps crossings clean
 
 # the main job: the gain law of the whole circuit at typical, and its plot
-gainlaw:
+gainlaw: layout pex
 	signoff sim $(CFG) gainlaw --corner tt
 	$(PY) -m meas.plot_gainlaw build/signoff/cusp-gain.sim.gainlaw/spec/gainlaw/tt docs/gainlaw_tt.png
 

@@ -24,7 +24,7 @@ a replica against rppd references, so x follows vc by ratios alone, with no trim
          +--------+    | outer CM loop |     | driver cg_drv, Go=7 |
                        +---------------+     +---------------------+
           i = vid/RS    ia = i (1-x)/(1+x)    vout = 2 Go RF ia
-         (cg_core = cg_ctrl + cg_att: the unit to be drawn)
+         (cg_core = cg_ctrl + cg_att: drawn, docs/layout.md)
 ```
 
 A = 2 Go (RF/RS_eff)(1 - x)/(1 + x) with RF = (5/11) R1 (eleven RF units against
@@ -81,7 +81,7 @@ is `docs/design_review.rst`; design failures and their fixes are in `docs/notes/
 
 ## Two commands on a fresh machine
 
-The main job, the gain law at typical (whole circuit, schematic), with its plot
+The main job, the gain law at typical (whole circuit, the core from its extraction), with its plot
 `docs/gainlaw_tt.png`:
 
     make gainlaw
@@ -99,11 +99,16 @@ written into their own sections of `docs/notes/mismatch.md`:
     make mismatch-offset
 
 The drawn core is written by `layout/core.py` into `build/layout/cg_core.gds`,
-which is never committed. You build it, measure its LU.b and wide-metal figures
-with `layout/rules.py` (`docs/layout.md`) and draw its picture
-`docs/core_layout.png` with:
+which is never committed. You build it, write the netlist that the benches
+simulate (signoff's Magic extraction, reduced by `layout/pex.py`), measure its
+LU.b and wide-metal figures with `layout/rules.py` (`docs/layout.md`) and draw
+its picture `docs/core_layout.png` with:
 
-    make layout rules layout-png
+    make layout pex rules layout-png
+
+The core has its own sign-off configuration, `signoff/cusp-gain-core.toml`
+(the kit's DRC, LVS with Magic and netgen, and the core's attenuation at gsel
+0.5 on its extraction), which `make check` runs beside the whole circuit's.
 
 `make rules` and `make layout-png` read the GDS that `make layout` wrote last.
 `make check` builds the core and runs the rules before the sign-off, so their
@@ -124,7 +129,8 @@ of the machine is missing.
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under
   `$PDK_ROOT`.
 - KLayout 0.30 (`klayout`), which runs `layout/core.py` in batch mode with the
-  kit's technology on `KLAYOUT_PATH`.
+  kit's technology on `KLAYOUT_PATH`; signoff runs Magic and netgen for the
+  core's extraction and LVS.
 
 ## Layout of the repository
 
@@ -138,8 +144,8 @@ of the machine is missing.
   THD, phase margin, noise groups, cycle-by-cycle gain) and `tests/` its tests.
 - `signoff/` the configuration, the locked limits and `pending`.
 - `docs/` datasheet, review table, `notes/`, plots.
-- `layout/` the checks of the drawn core (`rules.py`) and its picture
-  (`png.py`). The core's own script `core.py` is the next step and not built
-  yet (on the pending list).
+- `layout/` the drawn core: its klayout.db script (`core.py`), the reduction of
+  its extraction (`pex.py`), the project's own rule checks (`rules.py`) and its
+  picture (`png.py`); `docs/layout.md` describes them.
 - `model/`: the Verilog-A model is the next step and not built yet (on the
   pending list).
