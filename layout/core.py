@@ -1,18 +1,14 @@
 # cg_core layout
-#
-# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
-# Writes build/layout/cg_core.gds (top cell cg_core).
 
 import math
 import os
 import re
-import sys
 
 import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CIR = os.environ.get("CORE_CIR", os.path.join(ROOT, "cir"))
-OUT = os.environ.get("CORE_GDS", os.path.join(ROOT, "build", "layout", "cg_core.gds"))
+CIR = os.path.join(ROOT, "cir")
+OUT = os.path.join(ROOT, "build", "layout", "cg_core.gds")
 TOP = "cg_core"
 FILES = ["cg_core", "cg_ctrl", "cg_att", "cg_ota2", "cg_ota_fs", "cg_cmamp"]
 
@@ -270,9 +266,6 @@ class Parts:
         self.devices = devices
         self.splits = splits
         self.used = set()
-
-    def whole(self, name):
-        return self.devices[name]
 
     def part(self, ref):
         if ref in self.used:
