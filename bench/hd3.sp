@@ -25,8 +25,10 @@ Rsn inns inn {rsrc_in}
 * twins of the copies XMcp/XMcn in cg_att
 Etwin_iop twin_iop 0 xdut.iop 0 1
 Etwin_ion twin_ion 0 xdut.ion 0 1
-Etwin_gp twin_gp 0 xdut.xcore.xatt.gp 0 1
-Etwin_gn twin_gn 0 xdut.xcore.xatt.gn 0 1
+* The copies' gates are read by their name in the core's extraction (xatt_gp), so
+* this bench runs on the drawn core only.
+Etwin_gp twin_gp 0 xdut.xcore.xatt_gp 0 1
+Etwin_gn twin_gn 0 xdut.xcore.xatt_gn 0 1
 XTwinP twin_iop twin_gp twin_sp 0 sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XTwinN twin_ion twin_gn twin_sn 0 sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XTwinRP twin_sp 0 0 rppd w=2u l=24u
