@@ -280,8 +280,9 @@ def main(argv=None):
             print("== %s: same circuit as the last run, its samples are reused" % group, flush=True)
         else:
             print("== %s: signoff sim, %d samples" % (group, args.samples), flush=True)
+            # device names select the groups, so the schematic is simulated, not the drawn core
             command = ["signoff", "sim", os.path.relpath(config, root), "mm_" + args.bench, "--corner", "tt",
-                       "--samples", str(args.samples), "-j", str(args.jobs), "--out", os.path.relpath(run_dir, root)]
+                       "--schematic", "--samples", str(args.samples), "-j", str(args.jobs), "--out", os.path.relpath(run_dir, root)]
             with open(os.path.join(folder, "sim.log"), "w") as log:
                 done = subprocess.run(command, cwd=root, stdout=log, stderr=subprocess.STDOUT)
             if done.returncode:
