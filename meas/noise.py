@@ -20,6 +20,8 @@ GROUPS = [("vi_cm", ("xvi.xcm.",)), ("vi", ("xvi.",)),
           ("att_cm", ("xatt.xcma.",)), ("att_ota", ("xatt.xota.",)),
           ("att_copies", ("xatt.xmc",)), ("att_ls", ("xatt.xmls", "xatt.xrls")),
           ("att", ("xatt.",)), ("ctrl", ("xctrl.",)),
+          # the drawn core's extracted devices carry no block names
+          ("core", ("xcore.",)),
           ("out_tia", ("xout.xtia.", "xout.xrz")), ("out_drv", ("xout.xdrv.",)),
           ("out_cm", ("xout.xcm",)), ("out_rfb", ("xout.xrfb",)), ("out_rf", ("xout.xrf",)),
           ("out_rin", ("xout.xrin",)), ("out_cancel", ("xout.xrca",)),
