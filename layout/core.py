@@ -316,10 +316,10 @@ class Parts:
             if dev["model"] in ("rppd", "rhigh"):
                 n, _ = res_segments(dev)
                 refs = ["%s#%d" % (name, k) for k in range(n)]
+            elif name in self.splits:
+                refs = ["%s/%d" % (name, k) for k in range(self.splits[name])]
             else:
-                refs = ["%s/%d" % (name, k) for k in range(self.splits.get(name, 1))]
-                if self.splits.get(name, 1) == 1:
-                    refs = [name] if name in self.used else refs
+                refs = [name]
             out += [r for r in refs if r not in self.used]
         return out
 
@@ -394,22 +394,9 @@ def place_row(cv, row, x_start, y_base, quiet=False):
             row.pins.append((bulk, tx, y_base + TAP_Y + 0.5, "m1"))
             quiet or log("  well %s x %.2f..%.2f" % (bulk, x0, x1))
     row.top = y_base + top
-    row.right = x_end
-    return x_end
 
 
 # ---------------------------------------------------------------- wiring
-
-def row_nets(row):
-    nets = set()
-    for part in row.parts:
-        nets.update(part.nets.values())
-    if row.kind == "n":
-        nets.add("vss")
-    if row.kind == "p":
-        nets.update(p.bulk for p in row.parts)
-    return nets
-
 
 def plan_trunks(rows, ports):
     """One Metal4 trunk a net that spans rows, near the middle of its pins."""
@@ -434,6 +421,8 @@ def plan_trunks(rows, ports):
             taken.add(slot)
             trunk_x[net] = x
             break
+        else:
+            raise SystemExit("core.py: no free trunk place for %s" % net)
     return trunk_x
 
 

@@ -3,8 +3,9 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
+
+from rules import CannotRun, load
 
 WIDTH_PX = 800
 
@@ -18,27 +19,17 @@ def progress(text):
     print("png: " + text, file=sys.stderr, flush=True)
 
 
-def extent_of(path, cell_name):
-    """The top cell's extent (um); exits 2 when the file, the cell or its shapes are missing."""
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as exc:
-        progress("cannot read %s (%s)" % (path, str(exc).strip()))
-        sys.exit(2)
-    cell = layout.cell(cell_name)
-    if cell is None or cell.bbox().empty():
-        progress("no drawn cell %s in %s" % (cell_name, path))
-        sys.exit(2)
-    return cell.dbbox()
-
-
 def main(argv):
     if len(argv) != 3:
         print("usage: png.py LAYOUT.gds TOPCELL OUT.png", file=sys.stderr)
         return 2
     path, cell_name, out = argv
-    extent = extent_of(path, cell_name)
+    try:
+        layout, cell = load(path, cell_name)   # the layout must outlive its cell
+        extent = cell.dbbox()
+    except CannotRun as exc:
+        progress(str(exc))
+        return 2
 
     # open the layout at its top cell, every level shown
     view = lay.LayoutView()
