@@ -84,10 +84,8 @@ def flatten(subckts, name, prefix, netmap, params, devices):
     for tok in sub["body"]:
         kind = tok[0][0].lower()
         inst = prefix + tok[0].lower()
-        if kind == "c":
-            continue                                   # wire estimates stay in the schematic
-        if kind == "v":
-            raise SystemExit("core.py: ideal source %s in the core cannot be drawn" % inst)
+        if kind in "cv":
+            raise SystemExit("core.py: ideal element %s in the core cannot be drawn" % inst)
         if kind != "x":
             raise SystemExit("core.py: unknown element %s" % inst)
         args = [t for t in tok[1:] if "=" not in t]
