@@ -105,7 +105,7 @@ Run: signoff run signoff/cusp-gain.toml inside .ci/run on a clean clone of commi
 ## Core layout
 
 The core (cg_ctrl, cg_att with its OTA and CM amplifier) is drawn by `layout/core.py`
-and measures 598 x 802 um, 479,556 um2. It passes the kit's KLayout DRC and LVS with
+and measures 598 x 802 um, 479,556 um2 (drawn; `cg_core.area_um2` in the CI run of 749e7df). It passes the kit's KLayout DRC and LVS with
 Magic and netgen, and its own configuration `signoff/cusp-gain-core.toml` holds its
 attenuation at gsel 0.5 on the extraction. `docs/layout.md` describes the floorplan,
 the matching and the wiring.

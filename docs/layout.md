@@ -20,7 +20,8 @@ placement and the wiring are the script's own. You build and check it with:
     make layout-png    # docs/core_layout.png
     signoff run signoff/cusp-gain-core.toml
 
-The core measures 598 x 802 um (479,560 um2, `cg_core.area_um2` of the sign-off run).
+The drawn core measures 598 x 802 um: `cg_core.area_um2` is 479,556 um2 in the CI run of 749e7df
+(signoff/cusp-gain-core.toml).
 
 ![The drawn core](core_layout.png)
 
