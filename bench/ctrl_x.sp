@@ -104,6 +104,12 @@ while i < n
   let i = i + 1
 end
 print vcs xs xid vgs
+* x against vc for the model bench (meas/model.py fits its line on it)
+setplot new
+let vc_source = const.vcs
+let x = const.xs
+let x_pin = const.xid
+write ctrl_x.raw vc_source x x_pin
 * error over vc 0.15 .. 0.85 (indices 1 .. 15)
 let e = abs(xs/xid - 1)*100
 let es = abs(xs/xids - 1)*100
