@@ -11,8 +11,9 @@ cg_bias start-up: supply ramp from 0 V against the same circuit started on purpo
 * (cg_bias's own supply current at 60 us of run 1, the 8 delivered currents taken off).
 * Loads: eight diode-connected sg13_lv_nmos W=2u L=1u, one per output (the pin sits where
 * a block's own bias diode would hold it).
-* Discrimination (schematic, run outside CI): with the kick device XB.XMSK taken out, run 1
-* stays off at ss_cold (start_ratio 0.0018); with it, 1.000 at all four corners.
+* Discrimination: the planted fault startup_kick (tests/faults/startup_kick.patch) takes the
+* kick device XMSK out; run 1 then stays off at ss_cold (start_ratio 0.00076, schematic) and
+* starts at the other four locked corners. With XMSK, 1.000 at all five.
 * Slow ramp (run by hand, reported only): trise=1m, both transients to 1.06 ms, read there.
 .param fstart=0 trise=10u
 Vsup vsup 0 PWL(0 {fstart*vdd} {trise} {vdd})
