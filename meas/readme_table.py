@@ -1,9 +1,10 @@
-"""Put signoff's table of results into README.md and docs/datasheet.md.
+"""Put signoff's table of results into README.md.
 
 Usage: python3 -m meas.readme_table TABLE_MD RUN_NAME. Replaces the text between the lines
-'<!-- results: begin -->' and '<!-- results: end -->' in README.md and docs/datasheet.md
-with a line naming the run and the table from TABLE_MD (signoff's spec/table.md). The
-inserted block says it is generated. Fails if a file lacks the markers or the table is empty.
+'<!-- results: begin -->' and '<!-- results: end -->' in README.md with a line naming the
+run and the table from TABLE_MD (signoff's spec/table.md). The inserted block says it is
+generated. Fails if the file lacks the markers or the table is empty. The datasheet's own
+table, with min, typ and max, comes from meas/datasheet_table.py.
 """
 import sys
 
@@ -36,7 +37,7 @@ def main(argv=None):
              "schematics with estimated wire loads. signoff says 'on the schematic' for every row, "
              "since each bench also holds those undrawn blocks.\n\n%s\n" % (argv[1], table))
     try:
-        for path in ("README.md", "docs/datasheet.md"):
+        for path in ("README.md",):
             insert(path, block)
     except (ValueError, OSError) as exc:
         print("meas.readme_table: error: %s" % exc, file=sys.stderr)
