@@ -8,7 +8,8 @@
 .param gsel=1
 .param vref_v=0.5 vcm_v=0.6 vin_cm=0.9 rsrc_in=50
 .param vc_top=0.163 vc_bot=0.837
-.param vc_v={vc_bot + gsel*(vc_top - vc_bot)}
+* gsel leads the expression: signoff reads a parameter's use from the first word after '='
+.param vc_v={gsel*(vc_top - vc_bot) + vc_bot}
 Vvref vref_s 0 {vref_v}
 Rvref vref_s vref 10k
 Vvcm vcm_s 0 {vcm_v}
