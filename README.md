@@ -2,8 +2,9 @@
 
 cusp-gain is a dB-linear variable-gain amplifier for the baseband AGC of a
 low-IF 2.4 GHz receiver, on IHP SG13G2 sg13_lv devices at 1.08-1.32 V and
--40..85 C. You set its gain, from about +19 to -12 dB at typical (+20 to -10 dB
-is the design's nominal range), with one control voltage vc; the gain holds to a
+-40..85 C. You set its gain, from +19.0 to -13.8 dB over the design window at
+typical (the model bench's fit in the datasheet, core extracted; +20 to -10 dB is
+the design's nominal range), with one control voltage vc; the gain holds to a
 straight line in dB by the pseudo-exponential law A = K (1/x)(1 - x)/(1 + x)
 with x = R2/R1 = vc/(2 vref). R1 is a PMOS triode cell whose gate is servoed by
 a replica against rppd references, so x follows vc by ratios alone, with no trim.
@@ -29,7 +30,11 @@ a replica against rppd references, so x follows vc by ratios alone, with no trim
 
 A = 2 Go (RF/RS_eff)(1 - x)/(1 + x) with RF = (5/11) R1 (eleven RF units against
 five R1 units), RS_eff = 2.72 R2 (two Ru strips and the pair's 2/gm) and Go = 7:
-K = 2.34 by design. `docs/blocks.md` tells you what each block does.
+K = 2.34 by design; the model bench fits K = 1.98 on the circuit at tt. `docs/blocks.md`
+tells you what each block does. A Verilog-A model of the whole amplifier,
+`model/cusp_gain.va` for OpenVAF, is fitted on the circuit in every sign-off run and
+agrees with the transistors' gain against vc within the model_agreement row; the
+datasheet's section "Behavioural model" tells you how to use it.
 
 ## Results
 
@@ -98,6 +103,14 @@ written into their own sections of `docs/notes/mismatch.md`:
     make mismatch
     make mismatch-offset
 
+The long records on the Verilog-A model, the whole control sweep in 0.5 dB steps and
+the THD spectra at gsel 0, 0.5 and 1 with the third-order terms fitted on the thd
+bench (`docs/runs/model-sweep.md`, `docs/runs/model-thd.md`), and the datasheet's
+curves (`docs/*.png`, about 30 minutes):
+
+    make model-sweep model-thd
+    make datasheet-plots
+
 The drawn core is written by `layout/core.py` into `build/layout/cg_core.gds`,
 which is never committed. You build it, write the netlist that the benches
 simulate (signoff's Magic extraction, reduced by `layout/pex.py`), measure its
@@ -128,6 +141,8 @@ of the machine is missing.
   OPEN means every failure is on the pending list, which is not a sign-off.
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under
   `$PDK_ROOT`.
+- OpenVAF (`openvaf`), which compiles the Verilog-A model for ngspice in the
+  model bench.
 - KLayout 0.30 (`klayout`), which runs `layout/core.py` in batch mode with the
   kit's technology on `KLAYOUT_PATH`; signoff runs Magic and netgen for the
   core's extraction and LVS.
@@ -141,11 +156,13 @@ of the machine is missing.
 - `bench/` one ngspice deck a bench; `nominal.inc` holds the bench conditions
   and the gsel-to-vc map.
 - `meas/` measurement code (raw reader, minimax line and window, -3 dB corner,
-  THD, phase margin, noise groups, cycle-by-cycle gain) and `tests/` its tests.
+  THD, phase margin, noise groups, cycle-by-cycle gain, the model bench, the
+  records and the datasheet's tables and curves) and `tests/` its tests.
 - `signoff/` the configuration, the locked limits and `pending`.
 - `docs/` datasheet, review table, `notes/`, plots.
 - `layout/` the drawn core: its klayout.db script (`core.py`), the reduction of
   its extraction (`pex.py`), the project's own rule checks (`rules.py`) and its
   picture (`png.py`); `docs/layout.md` describes them.
-- `model/`: the Verilog-A model is the next step and not built yet (on the
-  pending list).
+- `model/` the Verilog-A model (`cusp_gain.va`) and the subcircuit that puts it
+  in the transistor top's place (`cusp_gain.spice`); `meas/model.py` fits it and
+  compares it with the transistors (the model bench).
