@@ -10,7 +10,7 @@ LAYOUT_PNG = docs/core_layout.png
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 RULES = $(PY) layout/rules.py $(GDS) cg_core
 
-.PHONY: gainlaw test layout pex rules layout-png check mismatch mismatch-offset mismatch-gainlaw hd3-sweeps crossings clean
+.PHONY: gainlaw test layout pex rules layout-png check mismatch mismatch-offset mismatch-gainlaw hd3-sweeps model-sweep model-thd datasheet-plots crossings clean
 
 # the main job: the gain law of the whole circuit at typical, and its plot
 gainlaw: layout pex
@@ -74,6 +74,44 @@ hd3-sweeps:
 	  signoff sim $(CFG) hd3 --corner $$c $(HD3_AT) || exit 1; \
 	  cp -r build/signoff/cusp-gain.sim.hd3/spec/hd3 build/hd3/$$c; done
 	$(PY) -m meas.record_hd3 docs/runs/hd3-sweeps.md build/hd3/tt build/hd3/ss_hot
+
+# the model's control sweep
+MODEL_SWEEP = build/model-sweep
+model-sweep:
+	rm -rf $(MODEL_SWEEP) && mkdir -p $(MODEL_SWEEP)
+	signoff sim $(CFG) model --corner tt --out $(MODEL_SWEEP)/cusp-gain.sim.model; \
+	$(PY) -m meas.record_model sweep --status $$? \
+	  $(MODEL_SWEEP)/cusp-gain.sim.model/spec/model/tt docs/runs/model-sweep.md
+
+# the model's harmonics
+# signoff sim exits 1 when a row is missed, as thd is at gsel 0, so each exit code is
+# handed to the script, which records the run and fails only where figures are missing.
+MODEL_THD = build/model-thd
+model-thd:
+	rm -rf $(MODEL_THD) && mkdir -p $(MODEL_THD)
+	signoff sim $(CFG) model --corner tt --out $(MODEL_THD)/cusp-gain.sim.model; model=$$?; \
+	start=$$(date +%s); \
+	signoff sim $(CFG) thd -j 2 --corner tt --at gsel=0,0.5,1 --out $(MODEL_THD)/cusp-gain.sim.thd; \
+	thd=$$?; $(PY) -m meas.record_model thd --model-status $$model --thd-status $$thd \
+	  --thd-seconds $$(( $$(date +%s) - start )) $(MODEL_THD)/cusp-gain.sim.model/spec/model/tt \
+	  $(MODEL_THD)/cusp-gain.sim.thd/spec/thd $(MODEL_THD)/va docs/runs/model-thd.md
+
+# the datasheet's curves (docs/gain_corners.png, noise_thd_gain.png, bw_response.png):
+# gainlaw, bw and thd (its row's gsel 0, 0.5, 1) at the five locked corners, noise at tt
+# and ff_hot_lowv over gsel, then meas/plot_datasheet.py (long, about 30 minutes at -j 2;
+# run by hand, outside CI)
+# signoff sim exits 1 when a row is missed, as bw, noise and thd are at some corners, so
+# only another exit stops here. The plot script refuses every run that failed.
+DATASHEET = build/datasheet
+DATASHEET_CORNERS = tt,ss_cold,ss_hot,ff_hot,ff_hot_lowv
+datasheet-plots: layout pex
+	rm -rf $(DATASHEET) && mkdir -p $(DATASHEET)
+	for b in gainlaw bw thd; do \
+	  signoff sim $(CFG) $$b -j 2 --corner $(DATASHEET_CORNERS) \
+	    --out $(DATASHEET)/cusp-gain.sim.$$b || [ $$? -eq 1 ] || exit 1; done
+	signoff sim $(CFG) noise -j 2 --corner tt,ff_hot_lowv --at gsel=0,0.25,0.5,0.75,1 \
+	  --out $(DATASHEET)/cusp-gain.sim.noise || [ $$? -eq 1 ]
+	$(PY) -m meas.plot_datasheet $(DATASHEET) docs
 
 # each block's shortest benches at six crossing corners, on a scratch configuration
 # under build/crossings (outside CI; recorded in docs/runs/crossings.md)

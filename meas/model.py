@@ -13,7 +13,7 @@ from meas.cli import format_figures
 from meas.raw import find_plot, read_raw, vector
 
 DESIGN_WINDOW = (0.163, 0.837)
-GSEL_VC = {"top": 0.163, "bottom": 0.837}
+GSEL_VC = {"top": 0.163, "middle": 0.5, "bottom": 0.837}
 STEP_DB = 0.5
 SWEEP_VC = (0.10, 0.90)
 INPUT_STEP = 1e-3
@@ -131,8 +131,8 @@ def sweep_points(params, vref_pin, pin_per_source, span=SWEEP_VC, step_db=STEP_D
 
 def model_card(params):
     """The .model line of the fitted model."""
-    keys = ["x_slope", "x_offset", "k", "x_top", "x_bottom", "pole_top", "pole_bottom",
-            "vos", "vn", "c3_in", "c3_out", "idd", "r_ctrl"]
+    keys = ["x_slope", "x_offset", "k", "x_top", "x_middle", "x_bottom", "pole_top", "pole_bottom",
+            "vos", "vn", "c3_top", "c3_middle", "c3_bottom", "c3_out", "idd", "r_ctrl"]
     return ".model %s cusp_gain %s\n" % (CARD, " ".join("%s=%.9g" % (k, params[k]) for k in keys))
 
 
@@ -260,7 +260,8 @@ def run():
     op = {end: plot_of(folder, "model_tr_op_" + end, ["idd", "vc_pin", "vref_pin", "vc_source"])
           for end in ("top", "bottom")}
     ac = {end: plot_of(folder, "model_tr_ac_" + end, ["frequency", "vout"]) for end in ("top", "bottom")}
-    params = {"x_slope": x_slope, "x_offset": x_offset, "c3_in": 0.0, "c3_out": 0.0, "r_ctrl": R_CTRL}
+    params = {"x_slope": x_slope, "x_offset": x_offset, "c3_top": 0.0, "c3_middle": 0.0,
+              "c3_bottom": 0.0, "c3_out": 0.0, "r_ctrl": R_CTRL}
     gains = {}
     for end in ("top", "bottom"):
         x_pin = real(op[end], "vc_pin")[0] / (2 * real(op[end], "vref_pin")[0])
@@ -275,13 +276,14 @@ def run():
     params["vos"] = vos
     params["vn"] = input_noise(folder, "model_tr_noise", temp_c)
     params["idd"] = real(op["top"], "idd")[0]
+    vref_pin = real(op["top"], "vref_pin")[0]
+    pin_per_source = real(op["top"], "vc_pin")[0] / real(op["top"], "vc_source")[0]
+    params["x_middle"] = x_slope * GSEL_VC["middle"] * pin_per_source / (2 * vref_pin) + x_offset
     with open(os.path.join(folder, "model_card.inc"), "w") as fh:
         fh.write("* cusp_gain model card, written by meas/model.py from this run's circuit figures\n")
         fh.write(model_card(params))
 
     # the model: the same grid, its response, noise and the 0.5 dB sweep
-    vref_pin = real(op["top"], "vref_pin")[0]
-    pin_per_source = real(op["top"], "vc_pin")[0] / real(op["top"], "vc_source")[0]
     points = sweep_points(params, vref_pin, pin_per_source)
     write_points(os.path.join(folder, "model_sweep_points.raw"), points)
     spice(prepare("model_va.sp", folder, [header]), folder, 10)

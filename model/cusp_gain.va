@@ -23,10 +23,15 @@ module cusp_gain(vdd, vss, inp, inn, outp, outn, vc, vref, vcm);
     parameter real pole_top = 10e6 from (0:inf);
     parameter real pole_bottom = 10e6 from (0:inf);
 
-    // input offset, white input noise density, third-order terms
+    // input offset, white input noise density
     parameter real vos = 0.0;
     parameter real vn = 30e-9 from [0:inf);
-    parameter real c3_in = 0.0 from [0:inf);
+
+    // third order at the input at the top, middle and bottom of the window, and at the output
+    parameter real x_middle = 0.5 from (0:1);
+    parameter real c3_top = 0.0 from [0:inf);
+    parameter real c3_middle = 0.0 from [0:inf);
+    parameter real c3_bottom = 0.0 from [0:inf);
     parameter real c3_out = 0.0 from [0:inf);
 
     // ports
@@ -35,7 +40,7 @@ module cusp_gain(vdd, vss, inp, inn, outp, outn, vc, vref, vcm);
     parameter real r_out = 10.0 from (0:inf);
     parameter real r_ctrl = 1e9 from (0:inf);
 
-    real x, gain, pole, tau, vid, v1, v2, v3;
+    real x, x_held, gain, pole, tau, c3_in, vid, v1, v2, v3;
 
     analog begin
         // x from the control voltage
@@ -48,6 +53,13 @@ module cusp_gain(vdd, vss, inp, inn, outp, outn, vc, vref, vcm);
         // pole, log-linear in x between the window's ends
         pole = pole_top * pow(pole_bottom / pole_top, (x - x_top) / (x_bottom - x_top));
         tau = 1.0 / (2.0 * `M_PI * pole);
+
+        // input third order, linear in x between the knots
+        x_held = min(max(x, x_top), x_bottom);
+        if (x_held <= x_middle)
+            c3_in = c3_top + (c3_middle - c3_top) * (x_held - x_top) / (x_middle - x_top);
+        else
+            c3_in = c3_middle + (c3_bottom - c3_middle) * (x_held - x_middle) / (x_bottom - x_middle);
 
         // input noise: a white current into 1 Ohm
         I(noise_node, vss) <+ V(noise_node, vss);

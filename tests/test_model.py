@@ -142,11 +142,12 @@ def test_sweep_points_step_the_law_by_half_a_decibel():
 
 
 def test_model_card_holds_every_parameter():
-    params = dict.fromkeys(["x_slope", "x_offset", "k", "x_top", "x_bottom", "pole_top",
-                            "pole_bottom", "vos", "vn", "c3_in", "c3_out", "idd", "r_ctrl"], 1.5)
+    params = dict.fromkeys(["x_slope", "x_offset", "k", "x_top", "x_middle", "x_bottom",
+                            "pole_top", "pole_bottom", "vos", "vn", "c3_top", "c3_middle",
+                            "c3_bottom", "c3_out", "idd", "r_ctrl"], 1.5)
     card = model.model_card(params)
     assert card.startswith(".model cusp_gain_fit cusp_gain ")
-    assert card.count("=1.5") == 13
+    assert card.count("=1.5") == 16
     del params["vn"]
     with pytest.raises(KeyError):
         model.model_card(params)
@@ -246,3 +247,36 @@ def test_model_follows_its_equations(osdi, vc):
     assert figs["v(outp)+v(outn)"] == pytest.approx(1.2, abs=1e-9)
     assert figs["i(vdd)"] == pytest.approx(-1e-3, rel=1e-9)
     assert figs["inoise_spectrum"] == pytest.approx(25e-9, rel=1e-3)
+
+
+C3_DECK = """cusp_gain model third order
+.model cgm cusp_gain x_slope=1.0 x_offset=0.0 k=2.0 x_top=0.2 x_middle=0.5 x_bottom=0.8
++ c3_top=4 c3_middle=2 c3_bottom=1 c3_out=0.5 vos=0 r_ctrl=1.5e6
+Vdd vdd 0 1.2
+Vref vref 0 0.5
+Vcm vcm 0 0.6
+Vc vc 0 {vc}
+Vsig inp inn dc 0.1
+Vicm inn 0 0.9
+N1 vdd 0 inp inn outp outn vc vref vcm cgm
+.control
+pre_osdi cusp_gain.osdi
+op
+print v(outp,outn)
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("x, c3", [(0.1, 4.0), (0.2, 4.0), (0.35, 3.0), (0.5, 2.0), (0.65, 1.5),
+                                   (0.8, 1.0), (0.9, 1.0)])
+def test_model_third_order_follows_x(osdi, x, c3):
+    (osdi / "c3.sp").write_text(C3_DECK.replace("{vc}", "%g" % x))
+    run = subprocess.run(["ngspice", "-b", "c3.sp"], cwd=osdi, capture_output=True, text=True,
+                         timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    line = [l for l in run.stdout.splitlines() if l.strip().startswith("v(outp,outn)")][0]
+    vod = float(line.split("=")[1])
+    v2 = -2.0 * model.law(x) * (0.1 - c3 * 0.1 ** 3)
+    print("x %.2f: vod %.6g against %.6g" % (x, vod, v2 - 0.5 * v2 ** 3))
+    assert vod == pytest.approx(v2 - 0.5 * v2 ** 3, rel=1e-5)
