@@ -6,7 +6,7 @@ import statistics
 import sys
 import tomllib
 
-from meas import MeasError
+from meas import MeasError, readme_table
 
 BEGIN, END = "<!-- figures: begin -->", "<!-- figures: end -->"
 DATASHEET = "docs/datasheet.md"
@@ -118,13 +118,11 @@ def table(configs_and_runs):
 
 
 def insert(path, block):
-    """Replace the marked block of path with block; raises when the markers are missing."""
-    text = open(path).read()
-    i, j = text.find(BEGIN), text.find(END)
-    if i < 0 or j < i:
-        raise MeasError("%s lacks the figures markers" % path)
-    with open(path, "w") as fh:
-        fh.write(text[:i + len(BEGIN)] + "\n" + block + text[j:])
+    """Replace the figures block of path with block; raises when the markers are missing."""
+    try:
+        readme_table.insert(path, block, BEGIN, END)
+    except ValueError as exc:
+        raise MeasError(str(exc)) from None
 
 
 def main(argv=None):

@@ -11,14 +11,14 @@ import sys
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 
 
-def insert(path, block):
-    """Replace the marked block of path with block; raises ValueError if the markers are missing."""
+def insert(path, block, begin=BEGIN, end=END):
+    """Replace the block of path between begin and end; raises ValueError if a marker is missing."""
     text = open(path).read()
-    i, j = text.find(BEGIN), text.find(END)
+    i, j = text.find(begin), text.find(end)
     if i < 0 or j < i:
-        raise ValueError("%s lacks the results markers" % path)
+        raise ValueError("%s lacks the markers %s and %s" % (path, begin, end))
     with open(path, "w") as fh:
-        fh.write(text[:i + len(BEGIN)] + "\n" + block + text[j:])
+        fh.write(text[:i + len(begin)] + "\n" + block + text[j:])
 
 
 def main(argv=None):

@@ -123,6 +123,14 @@ def card_with_c3(text, terms):
     return text
 
 
+def write_record(path, text, code):
+    """Write the record and hand back the exit code."""
+    with open(path, "w") as fh:
+        fh.write(text)
+    log("wrote %s" % path)
+    return code
+
+
 def run_stamp():
     """Date and short commit of the run; a tree with uncommitted changes says so."""
     def git(*args):
@@ -264,10 +272,7 @@ def sweep_main(args, stamp):
             reason = "`signoff sim` of the model bench exited %d, and %s" % (args.status, reason)
         text, code = failed(title, reason), 1
         print("meas.record_model: error: %s" % reason, file=sys.stderr)
-    with open(args.out, "w") as fh:
-        fh.write(text)
-    log("wrote %s" % args.out)
-    return code
+    return write_record(args.out, text, code)
 
 
 # ---- the harmonics ------------------------------------------------------------------
@@ -472,10 +477,7 @@ def thd_main(args, stamp):
             reason = "`signoff sim` of %s, and %s" % (" and ".join(exits), reason)
         text, code = failed(title, reason), 1
         print("meas.record_model: error: %s" % reason, file=sys.stderr)
-    with open(args.out, "w") as fh:
-        fh.write(text)
-    log("wrote %s" % args.out)
-    return code
+    return write_record(args.out, text, code)
 
 
 def main(argv=None):

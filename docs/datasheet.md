@@ -128,12 +128,13 @@ and the supply current:
     x    = x_slope vc/(2 vref) + x_offset          (held within x_min .. x_max)
     A    = k (1/x)(1 - x)/(1 + x)
     fp   = pole_top (pole_bottom/pole_top)^((x - x_top)/(x_bottom - x_top))
-    v1   = vid - c3_in vid^3,  vid = v(inp, inn) + vos + en,  en white with density vn
+    v1   = vid - c3(x) vid^3,  vid = v(inp, inn) + vos + en,  en white with density vn
     v2   = -A v1 through one pole at fp
     vout = v2 - c3_out v2^3,  outp and outn = vcm +- vout/2 through r_out
 
-vc and vref each draw through r_ctrl as the control dividers do, and the supply pin
-draws idd.
+c3(x) runs linearly in x through the knots c3_top, c3_middle and c3_bottom at x_top,
+x_middle and x_bottom. vc and vref each draw through r_ctrl as the control dividers
+do, and the supply pin draws idd.
 
 To simulate it in ngspice, compile it (`openvaf model/cusp_gain.va`), load the result
 with `pre_osdi cusp_gain.osdi` in the deck's control section, include
@@ -156,7 +157,9 @@ The model bench (`meas/model.py`, decks `bench/ctrl_x.sp`, `bench/model_tr.sp` a
 | vos | offset at gsel 1 from the gain sweeps (no mismatch in this run) | -8.3e-6 | mV |
 | vn | input-referred noise at 1 MHz, gsel 1, less the 2 x 50 Ohm source | 34.7 | nV/rtHz |
 | idd | supply current at the operating point, gsel 1 | 1.025 | mA |
-| c3_in, c3_out | zero in the bench; `make model-thd` fits them on the thd bench | 0 | 1/V2 |
+| c3_top, c3_middle, c3_bottom | zero in the bench; `make model-thd` sets each from the transistors' HD3 at gsel 1, 0.5 and 0 (thd bench, tt) | 19.98, 0.777, 1.078 in `docs/runs/model-thd.md` | 1/V2 |
+| c3_out | zero | 0 | 1/V2 |
+| x_middle | x at vc = 0.5 V from the fitted line | 0.5004 | |
 | r_ctrl | the 1.5 MOhm control dividers | 1.5 | MOhm |
 
 The fitted values are from `signoff sim signoff/cusp-gain.toml model --corner tt` on
@@ -168,7 +171,10 @@ bench) and prints err_db, the largest gap between the two curves. The row
 model_agreement holds it to 0.5 dB at tt. The bench also runs the model's whole control
 sweep, vc 0.10 .. 0.90 V in 0.5 dB steps (87 points at tt), and checks the model against
 its own fit: its gain against the law at the pins (0.0002 dB), its pole and its noise.
-It fails when a simulation fails or a parameter cannot be fitted.
+It fails when a simulation fails or a parameter cannot be fitted. With the three input
+knots from `make model-thd`, the model's HD3 at the thd bench's amplitude lies within
+0.2 dB of the transistors' at gsel 0, 0.5 and 1 (`docs/runs/model-thd.md`); the whole
+sweep with its law error is in `docs/runs/model-sweep.md`.
 
 The model leaves out flicker noise, the common mode (the outputs sit exactly on vcm),
 supply rejection, the large-signal limits of the output stage, start-up and mismatch.
