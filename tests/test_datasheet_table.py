@@ -101,10 +101,24 @@ def test_typ_lists_each_setting_at_tt_and_min_max_span_all(run):
     assert rows["Phase margin"][7] == "schematic (cg_ctrl block bench)"
 
 
+def test_typ_of_a_bench_with_several_loops_is_the_worst_loop(run):
+    with open(run[1] + "/values.csv", "a") as fh:
+        fh.write("pm,tt gsel=0,58,deg,schematic\npm,tt gsel=1,75,deg,schematic\n")
+    rows = lines_of(dt.table([run]))
+    assert rows["Phase margin"][3:6] == ["57", "58", "75"]
+
+
 def test_sigma_row_is_the_sample_standard_deviation(run):
     rows = lines_of(dt.table([run]))
     assert rows["Offset sigma"][1] == "tt, 3 seeds, sigma"
     assert rows["Offset sigma"][4] == "1.528"
+
+
+def test_sigma_as_signoff_writes_it(run):
+    with open(run[1] + "/values.csv", "w") as fh:
+        fh.write(VALUES.split("offset,")[0] + 'offset,"tt, sigma of 3 samples",1.53,mV,schematic\n')
+    rows = lines_of(dt.table([run]))
+    assert rows["Offset sigma"][3:6] == ["1.53", "1.53", "1.53"]
 
 
 def test_op_rows_left_out_and_unmeasured_rows_kept(run):
