@@ -13,7 +13,7 @@ from meas.cli import format_figures
 from meas.raw import find_plot, read_raw, vector
 
 DESIGN_WINDOW = (0.163, 0.837)
-GSEL_VC = {"top": 0.163, "middle": 0.5, "bottom": 0.837}
+VC_MIDDLE = 0.5
 STEP_DB = 0.5
 SWEEP_VC = (0.10, 0.90)
 INPUT_STEP = 1e-3
@@ -278,7 +278,7 @@ def run():
     params["idd"] = real(op["top"], "idd")[0]
     vref_pin = real(op["top"], "vref_pin")[0]
     pin_per_source = real(op["top"], "vc_pin")[0] / real(op["top"], "vc_source")[0]
-    params["x_middle"] = x_slope * GSEL_VC["middle"] * pin_per_source / (2 * vref_pin) + x_offset
+    params["x_middle"] = x_slope * VC_MIDDLE * pin_per_source / (2 * vref_pin) + x_offset
     with open(os.path.join(folder, "model_card.inc"), "w") as fh:
         fh.write("* cusp_gain model card, written by meas/model.py from this run's circuit figures\n")
         fh.write(model_card(params))
