@@ -84,6 +84,6 @@ module cusp_gain(vdd, vss, inp, inn, outp, outn, vc, vref, vcm);
         I(inp, inn) <+ V(inp, inn) / r_in;
         I(vc, vss) <+ V(vc, vss) / r_ctrl;
         I(vref, vss) <+ V(vref, vss) / r_ctrl;
-        I(vcm, vss) <+ V(vcm, vss) / r_ctrl;
+        I(vcm, vss) <+ V(vcm, vss) / r_in;
     end
 endmodule
