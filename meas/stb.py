@@ -1,13 +1,17 @@
-"""Post script of the stb benches: phase margin of each loop.
+"""Post script of the stb benches: phase margin of each loop at every falling crossing.
 
-Reads DIR/BENCH.raw (BENCH = stb_att, stb_out, stb_ctrl: the bench name is the first
-argument after the folder, default stb), one AC plot per loop, each holding frequency and
-one vector t_LOOP, the loop gain T = -v(return)/v(forward) (positive real at low frequency
-for a negative-feedback loop). For each loop, in file order, prints pm_deg (judged by
-signoff, once per loop) and pm_LOOP_deg and ugf_LOOP_mhz for the datasheet. A loop whose
-gain never reaches 1 has no crossover: it is printed with pm 180 and ugf 0, and says so on
-stderr. A loop whose low-frequency gain is not positive real (a positive-feedback loop) is an
-error.
+Reads DIR/stb.raw (written by stb_att, stb_out or stb_ctrl), one AC plot per loop, each
+holding frequency and one vector t_LOOP, the loop gain T = -v(return)/v(forward) (positive
+real at low frequency for a negative-feedback loop whose gain there is 1 or more). For each
+loop, in file order, it finds every frequency where |T| falls through 1, reads the margin
+180 + phase(T) at each, and prints the least of them: pm_deg (judged by signoff, once per
+loop), pm_LOOP_deg, ugf_LOOP_mhz (the crossing with the least margin) and xings_LOOP (how
+many falling crossings there are). A loop whose gain rises above 1 only in a band (a loop
+whose low frequencies another loop takes) is judged the same way at its falling crossings.
+Only a loop whose gain stays below 1 at every frequency has no crossover: it is printed
+with pm 180, ugf 0 and 0 crossings, and says so on stderr. A loop whose gain is 1 or more
+at the lowest frequency but not positive real there (a positive-feedback loop), or which
+stays above 1 up to the last frequency, is an error.
 """
 import argparse
 import math
@@ -21,22 +25,8 @@ from meas.cli import format_figures, run_dir
 from meas.raw import read_raw
 
 
-def phase_margin(freq, t):
-    """(pm_deg, ugf_hz) of loop gain t over freq: 180 + phase at the first fall through |t| = 1."""
-    freq, t = np.asarray(freq, float), np.asarray(t, complex)
-    if len(freq) < 10 or not np.all(np.diff(freq) > 0):
-        raise MeasError("loop gain needs at least 10 rising frequencies")
-    if not np.all(np.isfinite(t)):
-        raise MeasError("loop gain has non-finite values")
-    if t[0].real <= 0 or abs(t[0].imag) > abs(t[0].real):
-        raise MeasError("loop gain at %.3g Hz is %s: not a negative-feedback loop" % (freq[0], t[0]))
-    mag = np.abs(t)
-    if mag[0] < 1:
-        return 180.0, 0.0
-    idx = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
-    if len(idx) == 0:
-        raise MeasError("loop gain stays above 1 up to %.3g Hz" % freq[-1])
-    i = idx[0]
+def _margin_at(freq, t, mag, i):
+    """(pm_deg, ugf_hz) at the falling crossing between points i and i + 1."""
     lf, lm = np.log(freq[i:i + 2]), np.log(mag[i:i + 2])
     w = (0 - lm[0]) / (lm[1] - lm[0])
     ugf = math.exp(lf[0] + w * (lf[1] - lf[0]))
@@ -48,6 +38,34 @@ def phase_margin(freq, t):
     phase = math.degrees(a0 + w * d)
     phase = (phase - 90.0) % 360.0 - 270.0
     return 180.0 + phase, ugf
+
+
+def crossings(freq, t):
+    """[(pm_deg, ugf_hz)] at every fall of |t| through 1, in rising frequency; [] when |t| < 1 throughout."""
+    freq, t = np.asarray(freq, float), np.asarray(t, complex)
+    if len(freq) < 10 or not np.all(np.diff(freq) > 0):
+        raise MeasError("loop gain needs at least 10 rising frequencies")
+    if not np.all(np.isfinite(t)):
+        raise MeasError("loop gain has non-finite values")
+    mag = np.abs(t)
+    if mag[0] >= 1 and (t[0].real <= 0 or abs(t[0].imag) > abs(t[0].real)):
+        raise MeasError("loop gain at %.3g Hz is %s: not a negative-feedback loop" % (freq[0], t[0]))
+    if np.all(mag < 1):
+        return []
+    if mag[-1] >= 1:
+        raise MeasError("loop gain stays above 1 up to %.3g Hz" % freq[-1])
+    idx = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
+    return [_margin_at(freq, t, mag, i) for i in idx]
+
+
+def phase_margin(freq, t):
+    """(pm_deg, ugf_hz, n): the least margin over every falling crossing of |t| = 1, its
+    frequency, and the number of falling crossings; (180, 0, 0) when |t| < 1 throughout."""
+    xs = crossings(freq, t)
+    if not xs:
+        return 180.0, 0.0, 0
+    pm, ugf = min(xs)
+    return pm, ugf, len(xs)
 
 
 def loops(plots):
@@ -74,10 +92,11 @@ def main(argv=None):
         plots = read_raw(os.path.join(run_dir(args.dir), "stb.raw"))
         lines = []
         for name, freq, t in loops(plots):
-            pm, ugf = phase_margin(freq, t)
-            if ugf == 0:
+            pm, ugf, n = phase_margin(freq, t)
+            if n == 0:
                 print("meas.stb: loop %s: gain below 1 at every frequency" % name, file=sys.stderr)
-            lines += format_figures({"pm_deg": pm, "pm_%s_deg" % name: pm, "ugf_%s_mhz" % name: ugf / 1e6})
+            lines += format_figures({"pm_deg": pm, "pm_%s_deg" % name: pm, "ugf_%s_mhz" % name: ugf / 1e6,
+                                     "xings_%s" % name: n})
     except (MeasError, ArithmeticError, OSError) as exc:
         print("meas.stb: error: %s" % exc, file=sys.stderr)
         return 1

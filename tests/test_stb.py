@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from meas import MeasError
-from meas.stb import main, phase_margin
+from meas.stb import crossings, main, phase_margin
 from tests.rawgen import plot_bytes
 
 F = np.logspace(3, 9, 241)
@@ -20,7 +20,8 @@ def two_pole(a0, p1, p2):
 def test_two_pole_margin():
     """A0 = 1000, poles 10 kHz and 10 MHz: ugf near 9.3 MHz (solved exactly), pm near 52 deg."""
     t = two_pole(1000, 1e4, 1e7)
-    pm, ugf = phase_margin(F, t)
+    pm, ugf, n = phase_margin(F, t)
+    assert n == 1
     # exact crossover: |T| = 1 solved numerically on a fine grid
     ff = np.logspace(6, 8, 200001)
     tt = 1000 / ((1 + 1j * ff / 1e4) * (1 + 1j * ff / 1e7))
@@ -47,8 +48,9 @@ def test_positive_feedback_fails():
 
 
 def test_gain_below_one():
-    """No crossover: pm printed as 180, ugf 0."""
-    assert phase_margin(F, two_pole(0.5, 1e4, 1e7)) == (180.0, 0.0)
+    """No crossover only where |T| stays below 1 at every frequency: pm 180, ugf 0, no crossing."""
+    assert phase_margin(F, two_pole(0.5, 1e4, 1e7)) == (180.0, 0.0, 0)
+    assert crossings(F, two_pole(0.5, 1e4, 1e7)) == []
 
 
 def test_script_prints_each_loop(tmp_path, capsys):
@@ -74,7 +76,7 @@ def test_three_pole_past_180():
     """Three coincident poles at 1 MHz with A0 = 100: the phase passes -180 before |T| = 1, so the margin is negative."""
     s = 1j * F
     t = 100 / (1 + s / 1e6) ** 3
-    pm, ugf = phase_margin(F, t)
+    pm, ugf, _ = phase_margin(F, t)
     ff = np.logspace(6, 8, 200001)
     tt = 100 / (1 + 1j * ff / 1e6) ** 3
     k = np.argmin(abs(abs(tt) - 1))
@@ -88,5 +90,76 @@ def test_hump_below_crossover_does_not_wrap():
     w0 = 2e5
     res = (1 + s / (w0 * 3) + (s / w0) ** 2) / (1 + s / (w0 * 30) + (s / w0) ** 2)
     t = 120 * res / (1 + s / 2e6)
-    pm, _ = phase_margin(F, t)
+    pm, _, _ = phase_margin(F, t)
     assert 80 < pm < 100
+
+
+def exact_falls(t_of, lo=3, hi=9, n=600001):
+    """[(pm_deg, f_hz)] at every fall of |T| through 1 on a fine grid, phase read in (-270, 90]."""
+    ff = np.logspace(lo, hi, n)
+    tt = t_of(ff)
+    mag = abs(tt)
+    out = []
+    for i in np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]:
+        ph = math.degrees(np.angle(tt[i]))
+        out.append((180 + (ph - 90) % 360 - 270, ff[i]))
+    return out
+
+
+def band_pass(f):
+    """A loop whose low frequencies another loop takes: a zero at DC, a pole at 100 kHz and
+    three at 1 MHz, so |T| rises above 1 near 0.2 MHz and falls through 1 near 1.6 MHz."""
+    s = 1j * f
+    return 6.658 * (s / 1e5) / (1 + s / 1e5) / (1 + s / 1e6) ** 3
+
+
+def test_band_pass_margin_10_deg():
+    """|T| below 1 at the lowest frequency, above 1 in a band: judged at its falling crossing (10 deg)."""
+    t = band_pass(F)
+    assert abs(t[0]) < 0.1
+    (exact, fx), = exact_falls(band_pass)
+    assert exact == pytest.approx(10.0, abs=0.3)
+    pm, ugf, n = phase_margin(F, t)
+    assert n == 1
+    assert pm == pytest.approx(exact, abs=0.5)
+    assert ugf == pytest.approx(fx, rel=0.01)
+
+
+def resonant(f):
+    """A loop crossing near 3.4 MHz with about 87 deg, whose resonance at 10 MHz (Q = 5) lifts
+    |T| back above 1 and lets it fall through 1 a second time, past -180 deg (-38 deg)."""
+    s = 1j * f
+    w0 = 1e7
+    return 100 / (1 + s / 3e4) / (1 + s / (5 * w0) + (s / w0) ** 2)
+
+
+def test_second_crossing_has_less_margin():
+    """The least margin is the second falling crossing's, not the first's."""
+    ex = exact_falls(resonant)
+    assert len(ex) == 2 and ex[1][0] < ex[0][0] - 30
+    xs = crossings(F, resonant(F))
+    assert len(xs) == 2
+    for (pm, ugf), (pe, fe) in zip(xs, ex):
+        assert pm == pytest.approx(pe, abs=1.5)
+        assert ugf == pytest.approx(fe, rel=0.02)
+    pm, ugf, n = phase_margin(F, resonant(F))
+    assert n == 2 and pm == min(x[0] for x in xs) and ugf == xs[1][1]
+
+
+def test_script_band_pass_and_below_one(tmp_path, capsys):
+    """The script prints a band-pass loop's margin and a loop that never reaches 1 as 180 with 0 crossings."""
+    raw = plot_bytes("AC Analysis", {"frequency": F.astype(complex), "t_bp": band_pass(F)}) + \
+        plot_bytes("AC Analysis", {"frequency": F.astype(complex), "t_low": two_pole(0.5, 1e4, 1e7)})
+    (tmp_path / "stb.raw").write_bytes(raw)
+    assert main([str(tmp_path)]) == 0
+    cap = capsys.readouterr()
+    figs = dict((l.split(" = ")[0], float(l.split(" = ")[1])) for l in cap.out.split("\n") if " = " in l)
+    assert figs["pm_bp_deg"] == pytest.approx(10.0, abs=0.6) and figs["xings_bp"] == 1
+    assert figs["pm_low_deg"] == 180 and figs["xings_low"] == 0 and figs["ugf_low_mhz"] == 0
+    assert "loop low: gain below 1" in cap.err
+
+
+def test_stays_above_one_fails():
+    """A loop whose gain is still above 1 at the last frequency cannot be judged."""
+    with pytest.raises(MeasError):
+        phase_margin(F, two_pole(1e9, 1e4, 1e12))
