@@ -8,7 +8,8 @@ stb_ctrl: loop gain and phase margin of each loop of cg_ctrl (Tian), at gsel
 * Tian's method, two AC runs per loop: a series voltage injection (Norton form: a current
 * 1/Rg across the gate resistor, Rg measured on a twin strip at the same level) and a shunt
 * current injection at the driven end. T = -1/(1 - 1/(2(i1 v2 - v1 i2) + v1 + i2)).
-* Printed once per loop in the order replica, buffer, vi_c, vi_ref: pm_deg; then each by name.
+* The loop gains go to stb.raw, one plot a loop in the order replica, buffer, vi_c, vi_ref,
+* and meas/stb.py judges each at every falling crossing of |T| = 1.
 * Bias: a plain 5 uA source into ib (block bench only).
 .include nominal.inc
 * gsel (0 or 1, set by signoff) picks vc through nominal.inc: vc = 0.837 - 0.674 gsel
@@ -77,6 +78,7 @@ XRm_viref rb_viref ra_viref 0 rppd w=2u l=6u
 .control
 set opcheck_nodes = ( vg vt )
 set num_threads=1
+set appendwrite
 op
 let rg_replica = -0.001/i(vm_replica)
 set rgs_replica = "$&rg_replica"
@@ -93,247 +95,63 @@ echo rg_viref_ohm = $rgs_viref
 * ---- loop replica
 alter @iv_replica[acmag] = {1/$rgs_replica}
 alter @ii_replica[acmag] = 0
-ac dec 40 10 1e9
+ac dec 40 0.01 1e9
 alter @iv_replica[acmag] = 0
 alter @ii_replica[acmag] = 1
-ac dec 40 10 1e9
+ac dec 40 0.01 1e9
 alter @ii_replica[acmag] = 0
 let v1 = ac1.v(xc.b)
 let i1 = (ac1.v(xc.b) - 1 - ac1.v(xc.bg))/$rgs_replica
 let v2 = v(xc.b)
 let i2 = (v(xc.b) - v(xc.bg))/$rgs_replica
 let tl = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
-let tm = mag(tl)
-let tp = cph(tl)*180/pi
-let fr = frequency
-let np = length(tm)
-let j = 0
-let ju = -1
-while j < np - 1
-  if ju < 0
-    if tm[j] >= 1
-      if tm[j+1] < 1
-        let ju = j
-      end
-    end
-  end
-  let j = j + 1
-end
-if ju < 0
-  echo "replica: no unity-gain crossing found"
-  let pm = -999
-  let fu = 0
-else
-  let la = ln(tm[ju])
-  let lb = ln(tm[ju+1])
-  let w = la/(la - lb)
-  let fu = real(fr[ju])*exp(w*ln(real(fr[ju+1])/real(fr[ju])))
-  let phu = tp[ju] + w*(tp[ju+1] - tp[ju])
-  let pm = 180 + phu
-end
-let t0 = tm[0]
-let p0 = tp[0]
-let fum = fu/1e6
-* largest |T| above 3x the crossing: a later return above 1 would void the margin
-let thf = 0
-let j = 0
-while j < np
-  if real(fr[j]) > 3*fu
-    if tm[j] > thf
-      let thf = tm[j]
-    end
-  end
-  let j = j + 1
-end
-echo "t10hz_replica = $&t0"
-echo "ph10hz_replica_deg = $&p0"
-echo "thf_max_replica = $&thf"
-echo "pm_deg = $&pm"
-echo "pm_replica_deg = $&pm"
-echo "ugf_replica_mhz = $&fum"
+let t_replica = tl
+write stb.raw t_replica
 * ---- loop buffer
 alter @iv_buffer[acmag] = {1/$rgs_buffer}
 alter @ii_buffer[acmag] = 0
-ac dec 40 10 1e9
+ac dec 40 0.01 1e9
 alter @iv_buffer[acmag] = 0
 alter @ii_buffer[acmag] = 1
-ac dec 40 10 1e9
+ac dec 40 0.01 1e9
 alter @ii_buffer[acmag] = 0
 let v1 = ac3.v(xc.a)
 let i1 = (ac3.v(xc.a) - 1 - ac3.v(xc.ag))/$rgs_buffer
 let v2 = v(xc.a)
 let i2 = (v(xc.a) - v(xc.ag))/$rgs_buffer
 let tl = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
-let tm = mag(tl)
-let tp = cph(tl)*180/pi
-let fr = frequency
-let np = length(tm)
-let j = 0
-let ju = -1
-while j < np - 1
-  if ju < 0
-    if tm[j] >= 1
-      if tm[j+1] < 1
-        let ju = j
-      end
-    end
-  end
-  let j = j + 1
-end
-if ju < 0
-  echo "buffer: no unity-gain crossing found"
-  let pm = -999
-  let fu = 0
-else
-  let la = ln(tm[ju])
-  let lb = ln(tm[ju+1])
-  let w = la/(la - lb)
-  let fu = real(fr[ju])*exp(w*ln(real(fr[ju+1])/real(fr[ju])))
-  let phu = tp[ju] + w*(tp[ju+1] - tp[ju])
-  let pm = 180 + phu
-end
-let t0 = tm[0]
-let p0 = tp[0]
-let fum = fu/1e6
-* largest |T| above 3x the crossing: a later return above 1 would void the margin
-let thf = 0
-let j = 0
-while j < np
-  if real(fr[j]) > 3*fu
-    if tm[j] > thf
-      let thf = tm[j]
-    end
-  end
-  let j = j + 1
-end
-echo "t10hz_buffer = $&t0"
-echo "ph10hz_buffer_deg = $&p0"
-echo "thf_max_buffer = $&thf"
-echo "pm_deg = $&pm"
-echo "pm_buffer_deg = $&pm"
-echo "ugf_buffer_mhz = $&fum"
+let t_buffer = tl
+write stb.raw t_buffer
 * ---- loop vic
 alter @iv_vic[acmag] = {1/$rgs_vic}
 alter @ii_vic[acmag] = 0
-ac dec 40 10 1e9
+ac dec 40 0.01 1e9
 alter @iv_vic[acmag] = 0
 alter @ii_vic[acmag] = 1
-ac dec 40 10 1e9
+ac dec 40 0.01 1e9
 alter @ii_vic[acmag] = 0
 let v1 = ac5.v(xc.nc)
 let i1 = (ac5.v(xc.nc) - 1 - ac5.v(xc.ncg))/$rgs_vic
 let v2 = v(xc.nc)
 let i2 = (v(xc.nc) - v(xc.ncg))/$rgs_vic
 let tl = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
-let tm = mag(tl)
-let tp = cph(tl)*180/pi
-let fr = frequency
-let np = length(tm)
-let j = 0
-let ju = -1
-while j < np - 1
-  if ju < 0
-    if tm[j] >= 1
-      if tm[j+1] < 1
-        let ju = j
-      end
-    end
-  end
-  let j = j + 1
-end
-if ju < 0
-  echo "vic: no unity-gain crossing found"
-  let pm = -999
-  let fu = 0
-else
-  let la = ln(tm[ju])
-  let lb = ln(tm[ju+1])
-  let w = la/(la - lb)
-  let fu = real(fr[ju])*exp(w*ln(real(fr[ju+1])/real(fr[ju])))
-  let phu = tp[ju] + w*(tp[ju+1] - tp[ju])
-  let pm = 180 + phu
-end
-let t0 = tm[0]
-let p0 = tp[0]
-let fum = fu/1e6
-* largest |T| above 3x the crossing: a later return above 1 would void the margin
-let thf = 0
-let j = 0
-while j < np
-  if real(fr[j]) > 3*fu
-    if tm[j] > thf
-      let thf = tm[j]
-    end
-  end
-  let j = j + 1
-end
-echo "t10hz_vic = $&t0"
-echo "ph10hz_vic_deg = $&p0"
-echo "thf_max_vic = $&thf"
-echo "pm_deg = $&pm"
-echo "pm_vic_deg = $&pm"
-echo "ugf_vic_mhz = $&fum"
+let t_vic = tl
+write stb.raw t_vic
 * ---- loop viref
 alter @iv_viref[acmag] = {1/$rgs_viref}
 alter @ii_viref[acmag] = 0
-ac dec 40 10 1e9
+ac dec 40 0.01 1e9
 alter @iv_viref[acmag] = 0
 alter @ii_viref[acmag] = 1
-ac dec 40 10 1e9
+ac dec 40 0.01 1e9
 alter @ii_viref[acmag] = 0
 let v1 = ac7.v(xc.nr)
 let i1 = (ac7.v(xc.nr) - 1 - ac7.v(xc.nrg))/$rgs_viref
 let v2 = v(xc.nr)
 let i2 = (v(xc.nr) - v(xc.nrg))/$rgs_viref
 let tl = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
-let tm = mag(tl)
-let tp = cph(tl)*180/pi
-let fr = frequency
-let np = length(tm)
-let j = 0
-let ju = -1
-while j < np - 1
-  if ju < 0
-    if tm[j] >= 1
-      if tm[j+1] < 1
-        let ju = j
-      end
-    end
-  end
-  let j = j + 1
-end
-if ju < 0
-  echo "viref: no unity-gain crossing found"
-  let pm = -999
-  let fu = 0
-else
-  let la = ln(tm[ju])
-  let lb = ln(tm[ju+1])
-  let w = la/(la - lb)
-  let fu = real(fr[ju])*exp(w*ln(real(fr[ju+1])/real(fr[ju])))
-  let phu = tp[ju] + w*(tp[ju+1] - tp[ju])
-  let pm = 180 + phu
-end
-let t0 = tm[0]
-let p0 = tp[0]
-let fum = fu/1e6
-* largest |T| above 3x the crossing: a later return above 1 would void the margin
-let thf = 0
-let j = 0
-while j < np
-  if real(fr[j]) > 3*fu
-    if tm[j] > thf
-      let thf = tm[j]
-    end
-  end
-  let j = j + 1
-end
-echo "t10hz_viref = $&t0"
-echo "ph10hz_viref_deg = $&p0"
-echo "thf_max_viref = $&thf"
-echo "pm_deg = $&pm"
-echo "pm_viref_deg = $&pm"
-echo "ugf_viref_mhz = $&fum"
+let t_viref = tl
+write stb.raw t_viref
 .endc
 .include opcheck.inc
 .end

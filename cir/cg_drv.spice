@@ -4,7 +4,7 @@
 * first stage: cg_ota2's folded pair with its cascode-gate CMFB; 20u/2u cascodes,
 * since gp sits on the bare loads below (no load cascodes) and 20u keeps their Vsd
 * within 0.15 V at ss_cold
-Xfs vdd vss inp inn f1 f2 gp gn cms vcmref ib cg_ota_fs wc=20u ngc=2 lpc=4u
+Xfs vdd vss inp inn f1 f2 gp gn cms vcmref ib cg_ota_fs wc=20u ngc=2 lc=2u lpc=2u
 
 * bottom loads, 10 uA each
 * Two ib units with their 0.15 V of degeneration: a noise conductance near 1/15 kOhm
@@ -35,15 +35,15 @@ XMsn outn gn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRlp vdd outp vss rppd w=1u l=36u
 XRln vdd outn vss rppd w=1u l=36u
 
-* compensation: Cc 1.2 pF (24u x 24u) from each output to its fold node
+* compensation: Cc near 1.0 pF (26u x 26u at the kit's 1.5 fF/um2) from each output to
+* its fold node
 * With Go = 7 around it (feedback factor 1/8) the loop crosses at 9-17 MHz over the
-* corners; 18u and 20u left 40-50 deg at ff_hot, the most bias (stb_out); Cc scales
-* with the pair's gm (15u x 15u with the former 10 uA pair). On the fold nodes Cc also
-* passes the pair's current forward to the output (docs/notes/ota-first-stage.md); the
-* driver keeps it there, since it has no load cascodes whose sources could take Cc, and
-* its loops keep 63 deg at the worst corner (stb_out).
-XCcp outp f1 cap_cmim w=24u l=24u
-XCcn outn f2 cap_cmim w=24u l=24u
+* corners. Read with both injections (stb_out), 24u x 24u left 54 deg at ff_hot, the most
+* bias, and 26u leaves 63; Cc scales with the pair's gm. On the fold nodes Cc also passes
+* the pair's current forward to the output (docs/notes/ota-first-stage.md); the driver
+* keeps it there, since it has no load cascodes whose sources could take Cc.
+XCcp outp f1 cap_cmim w=26u l=26u
+XCcn outn f2 cap_cmim w=26u l=26u
 
 * wire estimates
 Cw_gp gp vss 3f

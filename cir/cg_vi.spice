@@ -43,10 +43,11 @@ XMtn in pd sn vdd sg13_lv_pmos w=480u l=1u ng=48 as=163.2p ad=163.2p ps=960u pd=
 Vlpc1 ip ipc dc 0
 Vlpc2 in inc dc 0
 Xcm vdd vss ipc inc vt cmg ibc cg_cmamp
-* 2.5 pF (41u x 41u) on the tail gate: the dominant pole of the loop. The one tail at the
-* tap has no degeneration, so 1 pF let the loop cross near 38 MHz with 33 deg at ss_cold;
-* more than 2.5 pF costs thd at gsel 0, ss_cold (docs/notes/vi-cm-loop.md)
-XCcg cmg vss cap_cmim w=41u l=41u
+* 5 pF (58u x 58u) on the tail gate: the dominant pole of the loop. The CM amplifier has
+* poles near 2 MHz, and ip/in share their CM with the virtual grounds through R1/R2, so
+* the loop must cross below about 1 MHz: 2.5 pF left 44 deg at ff_hot, gsel 1, once the
+* attenuator OTA's CMFB was halved (docs/notes/ota-cmfb-loops.md)
+XCcg cmg vss cap_cmim w=58u l=58u
 
 * 5 uA for the CM amplifier, a unit copy of the diode
 XRpc vdd sc vss rppd w=1u l=55u

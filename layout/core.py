@@ -607,9 +607,9 @@ def floorplan(parts):
         + [P(m + n) for n in ("xmnxc", "xmnyc", "xmnx", "xmny")]
         + [P(a + n) for n in ("xmls", "xmcp", "xmcn")]))
     rows.append(Row("r", "OTA and CM amplifier strips",
-        strips(parts, [f + n for n in ("xrb0", "xrt", "xr3", "xr4", "xrpc1", "xrpc2", "xrpc3", "xrpc4",
-                                       "xrpc5", "xrpc6", "xrb2", "xrct")]
-               + [o + n for n in ("xr7", "xr8", "xrcp", "xrcn", "xrsp", "xrsn", "xrlp", "xrln")]
+        strips(parts, [f + n for n in ("xrb0", "xrt", "xr3", "xr4", "xrpc1", "xrpc2", "xrpc3",
+                                       "xrb2", "xrct")]
+               + [o + n for n in ("xr7", "xr8", "xrcp", "xrcn", "xrca", "xrsp", "xrsn", "xrlp", "xrln")]
                + [a + n for n in ("xrls", "xrdcp", "xrdcn")])
         + interleave(parts, [m + "xrtx1", m + "xrtx2"], [m + "xrty1", m + "xrty2"])
         + strips(parts, [m + n for n in ("xrcb1", "xrcb2", "xrcb3", "xrsb", "xrdx", "xrdy")])))

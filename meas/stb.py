@@ -1,13 +1,16 @@
 """Post script of the stb benches: phase margin of each loop at every falling crossing.
 
 Reads DIR/stb.raw (written by stb_att, stb_out or stb_ctrl), one AC plot per loop, each
-holding frequency and one vector t_LOOP, the loop gain T = -v(return)/v(forward) (positive
-real at low frequency for a negative-feedback loop whose gain there is 1 or more). For each
+holding frequency and one vector t_LOOP, the loop gain (positive real at low frequency for
+a negative-feedback loop whose gain there is 1 or more; the decks take it from two
+injections, meas/stb_deck.py). For each
 loop, in file order, it finds every frequency where |T| falls through 1, reads the margin
 180 + phase(T) at each, and prints the least of them: pm_deg (judged by signoff, once per
 loop), pm_LOOP_deg, ugf_LOOP_mhz (the crossing with the least margin) and xings_LOOP (how
 many falling crossings there are). A loop whose gain rises above 1 only in a band (a loop
 whose low frequencies another loop takes) is judged the same way at its falling crossings.
+A plot may also hold z_NODE, a CM impedance per node from the same run: its peak
+(zpk_NODE_ohm, zpk_NODE_mhz) and its value at 2 MHz (z2m_NODE_ohm) are printed too.
 Only a loop whose gain stays below 1 at every frequency has no crossover: it is printed
 with pm 180, ugf 0 and 0 crossings, and says so on stderr. A loop whose gain is 1 or more
 at the lowest frequency but not positive real there (a positive-feedback loop), or which
@@ -68,6 +71,22 @@ def phase_margin(freq, t):
     return pm, ugf, len(xs)
 
 
+def impedance_figures(plots):
+    """Peak of every z_NAME vector (a CM impedance per node, ohm), where it sits, and its value at 2 MHz."""
+    figs = {}
+    for idx in sorted(plots):
+        p = plots[idx]
+        for n in p.variables:
+            if not n.startswith("z_"):
+                continue
+            freq, mag = p.data["frequency"].real, np.abs(p.data[n])
+            k = int(np.argmax(mag))
+            figs["zpk_%s_ohm" % n[2:]] = mag[k]
+            figs["zpk_%s_mhz" % n[2:]] = freq[k] / 1e6
+            figs["z2m_%s_ohm" % n[2:]] = math.exp(np.interp(math.log(2e6), np.log(freq), np.log(mag)))
+    return figs
+
+
 def loops(plots):
     """[(name, freq, t)] for every plot holding frequency and one t_* vector, in file order."""
     out = []
@@ -97,6 +116,7 @@ def main(argv=None):
                 print("meas.stb: loop %s: gain below 1 at every frequency" % name, file=sys.stderr)
             lines += format_figures({"pm_deg": pm, "pm_%s_deg" % name: pm, "ugf_%s_mhz" % name: ugf / 1e6,
                                      "xings_%s" % name: n})
+        lines += format_figures(impedance_figures(plots))
     except (MeasError, ArithmeticError, OSError) as exc:
         print("meas.stb: error: %s" % exc, file=sys.stderr)
         return 1
