@@ -37,7 +37,7 @@ Bacm avr 0 v = v(vt) - 100*((v(aop)+v(aon))/2 - v(vt))
 Vidt vdd vddt 0
 Vnt innt top dc 0 ac 0
 Vpt inpt ton dc 0
-Xt vddt 0 inpt innt top ton tgp tgn tcp tcn tvr ibt top ton cg_ota2 lload=14u wsink=16u lsdeg=4u
+Xt vddt 0 inpt innt top ton tgp tgn tcp tcn tvr ibt top ton cg_ota2 lload=10u wsink=8u lsdeg=4u
 XCmtp top tzp cap_cmim w=28u l=28u
 XCmtn ton tzn cap_cmim w=28u l=28u
 XRztp tzp tgp 0 rppd w=1u l=30u

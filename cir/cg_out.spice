@@ -22,15 +22,18 @@ Vlpt2 ion ionf dc 0
 * TIA OTA's CMFB probes (0 V, wires except in stb_out)
 Vlpcm1 tp tcmp dc 0
 Vlpcm2 tn tcmn dc 0
-* TIA OTA: output stage at about twice its peak signal current (D17): loads of 14 squares
-* (3.7 kOhm, about 67 uA a side at vt), 16u/1u sinks over 2u x 4u of rppd.
+* TIA OTA: output stage at about four times its peak signal current (D17): loads of 10
+* squares (2.6 kOhm, about 95 uA a side at vt), 8u/1u sinks over 2u x 4u of rppd.
+* The sinks' W/L of 8 holds gtp/gtn near 0.48 V at ff_hot, above the 0.44 V that the
+* first stage's load cascodes need there; 16u/1u sinks held them at 0.31 V, with the
+* cascodes in triode and a TIA loop gain near 15 (docs/notes/thd-ff-extracted.md).
 * Compensation: plain Miller, 28u x 28u (1.6 pF) from each output to its gp/gn through a
 * 30-square nulling strip (8 kOhm, a left-half-plane zero near the crossing). The RF
 * cells load the output with a few pF, and the cascode-source compensation of the
 * attenuator's OTA left complex poles near 30 MHz here (stb_out, ss_cold, gsel 0:
 * -9 deg), so this instance has no capacitor on its cascode sources or on gtp/gtn.
 * docs/notes/tia-compensation.md gives the sweep.
-Xtia vdd vss iopf ionf tp tn gtp gtn tcp tcn vr ib1 tcmp tcmn cg_ota2 lload=14u wsink=16u lsdeg=4u
+Xtia vdd vss iopf ionf tp tn gtp gtn tcp tcn vr ib1 tcmp tcmn cg_ota2 lload=10u wsink=8u lsdeg=4u
 XCmp tp nzp cap_cmim w=28u l=28u
 XCmn tn nzn cap_cmim w=28u l=28u
 XRzp nzp gtp vss rppd w=1u l=30u
@@ -65,7 +68,7 @@ XRFn8 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFn9 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFn10 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFn11 ion vg tp vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
-* Cf across each RF, 30u x 30u (1.8 pF): its zero offsets the summing-node pole in the
+* Cf across each RF, 30u x 30u (1.36 pF at the kit's 1.5 fF/um2): its zero offsets the summing-node pole in the
 * TIA's feedback factor at gsel 1 (20u left the loop at 41 deg at ss_cold, gsel 1)
 XCfp iop tn cap_cmim w=30u l=30u
 XCfn ion tp cap_cmim w=30u l=30u

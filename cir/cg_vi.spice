@@ -39,15 +39,45 @@ XRdn vdd sn vss rppd w=24u l=55u
 XMtn in pd sn vdd sg13_lv_pmos w=480u l=1u ng=48 as=163.2p ad=163.2p ps=960u pd=960u
 
 * ip/in CM loop: cmg rises when the ip/in average rises above vt
-* loop probes at the CM amplifier's inputs (0 V, wires except in stb_att)
+* loop probes ahead of both CM paths, the slow one and the fast one below (0 V, wires
+* except in stb_att, whose vi_cm opens the two together)
 Vlpc1 ip ipc dc 0
 Vlpc2 in inc dc 0
 Xcm vdd vss ipc inc vt cmg ibc cg_cmamp
-* 5 pF (58u x 58u) on the tail gate: the dominant pole of the loop. The CM amplifier has
-* poles near 2 MHz, and ip/in share their CM with the virtual grounds through R1/R2, so
-* the loop must cross below about 1 MHz: 2.5 pF left 44 deg at ff_hot, gsel 1, once the
-* attenuator OTA's CMFB was halved (docs/notes/ota-cmfb-loops.md)
+* 5 pF (58u x 58u) on the tail gate: the dominant pole of the slow loop. The CM amplifier
+* has poles near 2 MHz, and ip/in share their CM with the virtual grounds through R1/R2:
+* without the fast path below, 2.5 pF left 44 deg at ff_hot, gsel 1, once the attenuator
+* OTA's CMFB was halved (docs/notes/ota-cmfb-loops.md)
 XCcg cmg vss cap_cmim w=58u l=58u
+
+* fast CM path: a proportional term on cmg beside the CM amplifier's integral one
+* The R1 cells' even-order current is common mode, and ip/in are fed by current sources,
+* so without a hold near 2 MHz their CM swings at twice the tone and the cells mix it into
+* third order (docs/notes/vi-cm-hold.md). The path is AC-coupled, so the DC level stays
+* the CM amplifier's.
+
+* CM sense: 400 kOhm rhigh (294 squares) and 0.5 pF from each of ip/in
+* A pair on ip and in directly reads the +-40 mV of DM swing at gsel 0 through its offset
+* as a false CM at twice the tone. The strips take at most 0.3 % of the signal current;
+* the capacitors hold the sense node's gain near 0.9 above 1 MHz.
+XRcs1 ipc cms vss rhigh w=1u l=294u
+XRcs2 inc cms vss rhigh w=1u l=294u
+XCcs1 ipc cms cap_cmim w=18u l=18u
+XCcs2 inc cms cap_cmim w=18u l=18u
+
+* pair against vt, 20 uA from four ib units
+* 20u/0.5u runs in weak inversion (gm/Id about 25/V); both drains carry equal strips, so
+* the pair sees equal Vds and short-channel DIBL adds no offset
+XMfa fa cms ft vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=40u pd=40u
+XMfb fb vt ft vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=40u pd=40u
+XMft ft ib vss vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 1u x 75u rppd (about 20 kOhm): 0.2-0.32 V at 10-15 uA keeps fb clear of the pair's knee
+XRfa vdd fa vss rppd w=1u l=75u
+XRfb vdd fb vss rppd w=1u l=75u
+
+* 5 pF (58u x 58u) from fb to the tail gate: with XCcg a divider of about 0.45, and the
+* slow loop's integrating capacitance rises to about 10 pF (fb is an AC ground to it)
+XCf fb cmg cap_cmim w=58u l=58u
 
 * 5 uA for the CM amplifier, a unit copy of the diode
 XRpc vdd sc vss rppd w=1u l=55u
@@ -68,4 +98,7 @@ Cw_cmg cmg vss 6f
 * the CM amplifier's inputs (cg_cmamp carries no estimates, as the drawn core holds it)
 Cw_ipc ipc vss 3f
 Cw_inc inc vss 3f
+* fast CM path: sense node and the fb line to the tail gate, about 30 and 50 um
+Cw_cms cms vss 3f
+Cw_fb fb vss 5f
 .ends cg_vi
