@@ -15,7 +15,10 @@ block 5 uA.
 
 A degenerated NMOS pair turns the input voltage into the currents ip/in, i = vid/RS_eff.
 RS is two Ru strips, matched to R2 in cg_att, with one 240 uA tail at its centre tap;
-a cg_cmamp loop holds ip/in at the cell level vt. kS' = RS_eff/R2 is about 2.7.
+a cg_cmamp loop holds ip/in at the cell level vt. A fast AC-coupled path beside it (a
+20 uA pair on ip/in's CM, sensed through 400 kOhm strips, into the tail gate through 5 pF)
+holds that CM at twice the signal frequency, where the R1 cells' even-order current would
+otherwise return as third order (`docs/notes/vi-cm-hold.md`). kS' = RS_eff/R2 is about 2.7.
 
 ## cg_att: the current-mode attenuator
 
@@ -49,8 +52,10 @@ A = 2 Go (RF/RS)(1 - x)/(1 + x) = K (1/x)(1 - x)/(1 + x), with K = 2 x 7 x (5/11
 Both OTAs are fully differential two-stage OTAs for inputs at vt, and both are built on
 one first stage, cg_ota_fs: an NMOS pair folded at rppd tops into PMOS cascodes, with
 degenerated tail and mirrors; its CMFB moves the cascodes' shared gate, so its noise
-reaches the outputs as common mode only. Its parameters set the cascodes' width and
-the gate replica's length.
+reaches the outputs as common mode only. Its parameters set the cascodes' width, length
+and fingers and the gate replica's length. The cascodes are short (1u in cg_ota2) so that
+the shared gate's pole stays well above the CMFB loop's crossing, and cg_ota2 halves its
+CMFB gain with a strip from the sense node to the reference (`docs/notes/ota-cmfb-loops.md`).
 
 cg_ota2 adds degenerated NMOS loads with cascodes, whose sources cp/cn are ports, and a
 second stage of NMOS sinks into rppd loads; the instance parameters lload, wsink and

@@ -232,8 +232,13 @@ tt so that it stays below 30 at every corner (architecture, revised noise budget
 - Each stability row prints one pm_deg for each loop: stb_ctrl the replica loop, the
   vt-side buffer and both V-to-I loops; stb_att the attenuator's DM loop, its OTA's own
   CMFB, the outer CM loop and cg_vi's ip/in CM loop; stb_out the TIA's DM, CMFB and
-  output CM loops, the summing-node CM loop and the driver's DM and CM loops. A value of
-  180 deg is a loop whose gain stays below 1 at every frequency.
+  output CM loops, the summing-node CM loop and the driver's DM and CM loops. Each loop
+  gain comes from a voltage and a current injection at its probes (Middlebrook's double
+  injection, `meas/stb_deck.py`), and the margin printed is the least over every frequency
+  where |T| falls through 1, also where a loop's gain rises above 1 only in a band
+  (`docs/notes/ota-cmfb-loops.md`). A value of 180 deg is a loop whose gain stays below 1
+  at every frequency. stb_att also prints the CM impedance per node at vgp/vgn and at
+  ip/in (zpk_vg, zpk_ip: peak and where it sits; z2m: at 2 MHz).
 - gainlaw is the incremental differential gain from two DC sweeps of vc
   (`docs/notes/op-guess.md`); func is the cycle-by-cycle gain of a 1 MHz tone in a
   transient from power-up with a slow vc ramp.

@@ -34,8 +34,8 @@ thd, dBc, extracted core, signoff sim of the revision named:
 
 | corner | gsel 0 | gsel 0.5 | gsel 1 | revision |
 |---|---|---|---|---|
-| ss_cold | -50.7 | -57.0 | -48.2 | fast path, TIA sinks 16u/1u |
-| tt | -52.3 | -62.8 | -51.8 | first cut of the path (200 kOhm, 1 pF), TIA sinks 16u/1u |
+| ss_cold | -49.9 | -55.9 | -48.6 | fast path, TIA sinks 8u/1u (as built) |
+| tt | -50.6 | -65.9 | -52.6 | fast path, TIA sinks 8u/1u (as built) |
 | ss_hot | -50.0 | -48.4 | -54.8 | fast path, TIA sinks 16u/1u |
 | ff_hot | -49.2 | -44.4 | -48.4 | fast path, TIA sinks 16u/1u |
 | ff_hot_lowv | -51.2 | -39.8 | -50.7 | fast path, TIA sinks 16u/1u |
