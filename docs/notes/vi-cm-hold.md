@@ -28,6 +28,23 @@ A fast CM path beside the slow loop, AC-coupled so that the DC level stays cg_cm
 - 5 pF from the pair's reference-side drain to the tail gate adds a proportional term to
   the slow loop's integral one. Both paths are opened together by stb_att's vi_cm probes.
 
+## Cases tried
+
+At ss_cold, gsel 0, on the circuit before the CMFB repair (signoff sim thd, extracted core):
+
+| case | thd | why it was dropped or kept |
+|---|---|---|
+| diode pair beside a cross-coupled pair | not run | from vdd a PMOS gives 0.5 uS at ss_cold (349 uS at ff_hot) against the 1 mS needed; from vss 0.15-0.35 mA a device, and about 12 nV/rtHz more noise by arithmetic |
+| fast pair sensing ip and in directly (two sizes) | -32.1, -29.4 dBc | the pair's offset turns the +-40 mV DM swing into a false CM at 2 MHz, which the loop writes onto ip/in |
+| resistive sense without the bypass capacitors | -43.2 dBc | vi_cm only 37 deg |
+| resistive sense bypassed by 0.5 pF (built) | -56.1 dBc | CM impedance at ip/in at 2 MHz 156 Ohm (469 without), vi_cm 66-86 deg |
+
+On that older circuit the hold made gsel 0.5 worse at ff_hot (-35.7 dBc) and ff_hot_lowv
+(-36.3): the floating CM had been cancelling part of the TIA's third order there. With the
+TIA's sinks at 8u/1u those corners read -45.6 and -42.7 dBc (docs/notes/thd-ff-extracted.md).
+gain_sigma_mid over the 30 seeds read 0.1484 dB with the path against 0.1453 without (tt,
+older circuit); the rise follows from the new devices shifting the kit's mismatch draws.
+
 ## Figures
 
 thd, dBc, extracted core, signoff sim of the revision named:
@@ -47,4 +64,4 @@ gsel 0.5 in the ff corners was then set by the TIA's output stage
 With the path, stb_att's loops keep 71 deg or more at the five corners and both gsel ends
 (scratch sweep with both injections, schematic): vi_cm 77.9 deg at its least. Noise at tt
 reads 35.0 nV/rtHz against 34.9 without the path, and the supply at tt 1.088 mA against
-1.061. gain_sigma_mid over the 30 seeds was not run with the path; the CI run gives it.
+1.061. gain_sigma_mid on the as-built circuit is not read yet.
