@@ -27,11 +27,16 @@ XRcn outnc cms vss rhigh w=1u l=74u
 * CM loop through Rfb needs the cut (docs/notes/out-cm-loops.md).
 XRca cms vcmref vss rhigh w=1u l=7.4u
 
-* second stage: sinks of W/L = 2, no degeneration (no copies of these sinks)
-* Loads: 36 squares of 1u rppd (9.4 kOhm) from vdd; at the output level vcm = 0.6 V they
-* carry about 64 uA a side, whose gm drives the 1 pF loads.
-XMsp outp gp vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMsn outn gn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* second stage: sinks of W/L = 3.5 at L = 1u, no degeneration (no copies of these sinks)
+* Their Vgs is gp's level, which has a narrow window at 1.08 V: above the bottom loads'
+* 0.15 V of degeneration, their Vdsat and the swing (about 0.42 V), below f1 less the PMOS
+* cascodes' Vsd and the swing (about 0.60 V). W/L 3.5 puts gp near 0.48 V there; W/L 2
+* (4u/2u) held it at 0.57 V at ff, 1.08 V, 85 C, bcs, where the cascodes left saturation at
+* the crest (docs/notes/thd-drv-lowv.md).
+* Loads: 36 squares of 1u rppd (9.4 kOhm) from vdd, carrying (vdd - output level)/9.4 kOhm
+* a side (64 uA with the outputs at vcm = 0.6 V, tt); the sinks' gm drives the 1 pF loads.
+XMsp outp gp vss vss sg13_lv_nmos w=3.5u l=1u as=1.19p ad=1.19p ps=7.68u pd=7.68u
+XMsn outn gn vss vss sg13_lv_nmos w=3.5u l=1u as=1.19p ad=1.19p ps=7.68u pd=7.68u
 XRlp vdd outp vss rppd w=1u l=36u
 XRln vdd outn vss rppd w=1u l=36u
 
@@ -39,7 +44,8 @@ XRln vdd outn vss rppd w=1u l=36u
 * its fold node
 * With Go = 7 around it (feedback factor 1/8) the loop crosses at 9-17 MHz over the
 * corners. Read with both injections (stb_out), 24u x 24u left 54 deg at ff_hot, the most
-* bias, and 26u leaves 63; Cc scales with the pair's gm. On the fold nodes Cc also passes
+* bias, and 26u left 63 with 4u/2u sinks, 72 with the 3.5u/1u sinks (their gm moves the
+* second pole up); Cc scales with the pair's gm. On the fold nodes Cc also passes
 * the pair's current forward to the output (docs/notes/ota-first-stage.md); the driver
 * keeps it there, since it has no load cascodes whose sources could take Cc.
 XCcp outp f1 cap_cmim w=26u l=26u

@@ -65,7 +65,9 @@ to cp/cn and a shunt on gp/gn; the TIA puts Miller capacitors with nulling strip
 its outputs to gp/gn.
 
 cg_drv adds bare degenerated loads, an undegenerated output stage, a CM-sense
-attenuator and its Miller capacitors to the fold nodes.
+attenuator and its Miller capacitors to the fold nodes. Its sinks' Vgs is the level of gp/gn,
+which at 1.08 V must stay between the PMOS cascodes' limit and the bottom loads'; the
+3.5u/1u sinks put it mid-way (`docs/notes/thd-drv-lowv.md`).
 
 ## cg_cmamp and cg_bias
 
