@@ -70,11 +70,16 @@ def limit(row):
     return "at most %s" % number(row["max"])
 
 
+def listed(settings):
+    """An `at` entry as a list: signoff takes a lone value for a list of one."""
+    return settings if isinstance(settings, list) else [settings]
+
+
 def conditions(row):
     """Corners, settings and samples of the row."""
     where = ", ".join(row.get("corners", [])) or ("tt" if row.get("samples") else "5 corners")
     for name, settings in row.get("at", {}).items():
-        where += ", %s %s" % (name, ", ".join("%g" % s for s in settings))
+        where += ", %s %s" % (name, ", ".join("%g" % s for s in listed(settings)))
     if row.get("samples"):
         where += ", %d seeds" % row["samples"]
         where += ", %s" % row["statistic"] if row.get("statistic") else ", every seed"
@@ -93,7 +98,7 @@ def entry(row, found, status):
         typ = [value for where, value in found if where.split()[0] == "tt" and "sample" not in where]
         settings = 1
         for values in row.get("at", {}).values():
-            settings *= len(values)
+            settings *= len(listed(values))
         if len(typ) > settings:
             # a bench that prints one figure a loop: the worst loop at tt
             typ = [min(typ) if "min" in row else max(typ)]

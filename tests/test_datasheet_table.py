@@ -148,3 +148,18 @@ def test_insert_needs_markers(tmp_path):
     page.write_text("no markers\n")
     with pytest.raises(MeasError):
         dt.insert(str(page), "new\n")
+
+
+def test_a_lone_at_value_is_one_setting(run, tmp_path):
+    cfg, spec = run
+    with open(cfg, "a") as fh:
+        fh.write('\n[[spec]]\nname = "lowv"\nfigure = "thd.thd_dbc"\nmax = -40\nunit = "dBc"\n'
+                 'corners = ["ff_hot"]\nat = {gsel = [0, 1], vdd = 1.08}\nabout = "THD low supply"\n')
+    with open(spec + "/values.csv", "a") as fh:
+        fh.write("lowv,ff_hot gsel=0 vdd=1.08,-55,dBc,schematic\nlowv,ff_hot gsel=1 vdd=1.08,-42,dBc,schematic\n")
+    with open(spec + "/table.md", "a") as fh:
+        fh.write("| THD low supply | at most -40 | -42 | dBc | ff_hot gsel=1 vdd=1.08 | -55 | -42 | met on the schematic |\n")
+    rows = lines_of(dt.table([run]))
+    print("lowv row:", rows["THD low supply"])
+    assert rows["THD low supply"][1] == "ff_hot, gsel 0, 1, vdd 1.08"
+    assert rows["THD low supply"][3:6] == ["-55", "-", "-42"]
