@@ -28,7 +28,10 @@ layout:
 	@test -f $(CORE) || { echo "layout: $(CORE) is missing, so there is no core to draw" >&2; exit 1; }
 	rm -f $(GDS)
 	mkdir -p $(dir $(GDS))
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r $(CORE)
+	@# the kit's pycell library writes and removes /tmp/<module>_pre.py as it loads, so two
+	@# builds at once (the planted faults) race on it; each build gets its own TMPDIR
+	tmp=$$(mktemp -d) && KLAYOUT_PATH=$(KIT_KLAYOUT) TMPDIR=$$tmp klayout -zz -r $(CORE); \
+	  rc=$$?; rm -rf $$tmp; exit $$rc
 	@test -s $(GDS) || { echo "layout: $(CORE) ran but wrote no $(GDS)" >&2; exit 1; }
 
 # the core's netlist for the benches: Magic's extraction through signoff, then each
