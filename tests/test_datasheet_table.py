@@ -150,7 +150,7 @@ def test_insert_needs_markers(tmp_path):
         dt.insert(str(page), "new\n")
 
 
-def test_a_lone_at_value_is_one_setting(run, tmp_path):
+def test_a_lone_at_value_is_one_setting(run):
     cfg, spec = run
     with open(cfg, "a") as fh:
         fh.write('\n[[spec]]\nname = "lowv"\nfigure = "thd.thd_dbc"\nmax = -40\nunit = "dBc"\n'
