@@ -45,7 +45,13 @@ Xcmt vdd vss tpc tnc vt cmo ib4 cg_cmamp
 * level shift and dominant pole as in cg_att: 44 kOhm, about 5 uA, 35 pF
 XMls vr cmo vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRls vdd vr vss rppd w=1u l=170u
-XCcm cmo vss cap_cmim w=154u l=154u
+* 35 pF as five units of 68.87u x 68.87u, each within the kit's 5625 um2 of MIM a device
+* (MIM.g), as cg_att's (docs/notes/mim-unit-size.md)
+XCcmA cmo vss cap_cmim w=68.87u l=68.87u
+XCcmB cmo vss cap_cmim w=68.87u l=68.87u
+XCcmC cmo vss cap_cmim w=68.87u l=68.87u
+XCcmD cmo vss cap_cmim w=68.87u l=68.87u
+XCcmE cmo vss cap_cmim w=68.87u l=68.87u
 XRFp1 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFp2 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u
 XRFp3 iop vg tn vt sg13_lv_pmos w=18u l=3u ng=2 as=6.12p ad=6.12p ps=36u pd=36u

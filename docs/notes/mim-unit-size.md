@@ -17,6 +17,7 @@ devices:
 | XC3 (cg_ctrl) | 5 | 71.55 um square |
 | XC4 (cg_ctrl) | 10 | 72.73 um square |
 | XCcm (cg_att) | 5 | 68.87 um square |
+| XCcm (cg_out, not drawn) | 5 | 68.87 um square |
 
 The total area of each moves by less than 0.02 %. The units add perimeter, about 0.15 %
 of the capacitance.
