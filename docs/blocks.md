@@ -7,7 +7,7 @@ from the runs that the datasheet names.
 ## cusp_gain (top)
 
 You drive `inp`/`inn` differentially at 0.90 V of common mode and read `outp`/`outn`
-into up to 1 pF a side at `vcm`. `vc` against `vref` sets the gain. The chain is
+into 1 pF a side at `vcm`. `vc` against `vref` sets the gain. The chain is
 cg_vi, then cg_att (inside cg_core, with cg_ctrl), then cg_out; cg_bias feeds every
 block 5 uA.
 

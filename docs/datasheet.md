@@ -18,7 +18,7 @@ no trim.
 | vdd | supply | 1.08 to 1.32 V | the receiver's analog supply |
 | vss | supply | 0 V | ground |
 | inp, inn | input | 0.90 V common mode, up to 400 mVppd differential | the mixer or channel filter, 50 Ohm or less a side |
-| outp, outn | output | common mode above vcm by six times the driver CMFB's own offset, which its 1/6 sense attenuator multiplies (no row bounds it); 400 mVppd differential | into up to 1 pF a side |
+| outp, outn | output | common mode above vcm by six times the driver CMFB's own offset, which its 1/6 sense attenuator multiplies (no row bounds it); 400 mVppd differential | into 1 pF a side (with lighter loads the driver's differential loop fails its 55 degree phase margin) |
 | vc | input | 0.10 to 0.90 V (gain falls as vc rises) | the AGC loop's integrator, through 1 kOhm or less |
 | vref | input | 0.50 V | a reference, through 10 kOhm or less; vc/(2 vref) sets x |
 | vcm | input | 0.60 V | the next stage's input common mode, through 1 kOhm or less |
